@@ -3,12 +3,16 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := grulla_bias grulla_opamp grulla_core grulla_r2 grulla_hold grulla_buffer grulla_clkgen grulla_levelshift
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
-BENCHES := sfdr ron ron_trim loop buffer wakeup pd active
+LAYOUTS := grulla_core grulla_opamp grulla_r2
+GDS := $(LAYOUTS:%=build/gds/%.gds)
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+BENCHES := sfdr pedestal ron ron_trim loop buffer wakeup pd active
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typ
 
-.PHONY: all netlists rtl test check signoff plot clean $(BENCHES)
+.PHONY: all netlists rtl gds rules test check signoff plot clean $(BENCHES)
 
-all: netlists rtl
+all: netlists rtl gds
 
 netlists: $(NETLISTS)
 
@@ -24,8 +28,16 @@ build/netlist/%.spice: xschem/%.sch
 xschem/grulla_r2.sch: xschem/grulla_r2.py
 	$(PYTHON) $< $@
 
-xschem/grulla_opamp.sch xschem/grulla_bias.sch: xschem/grulla_amplifiers.py
-	$(PYTHON) $< xschem
+gds: $(GDS)
+
+# one PCell at a time, so the scripts run one after another
+build/gds/%.gds: layout/%.py
+	@mkdir -p build/gds
+	$(KLAYOUT) -r $< -rd output=$(CURDIR)/$@
+	@test -s $@ || { echo "$< wrote no layout"; exit 1; }
+
+rules: $(GDS)
+	$(KLAYOUT) -r layout/check_rules.py -rd gds="$(GDS)"
 
 rtl: build/rtl/grulla_seq.vvp build/rtl/grulla_seq_cosim.model
 
@@ -40,15 +52,14 @@ build/rtl/grulla_seq_cosim.model: build/rtl/grulla_seq.vvp
 test: all
 	@mkdir -p build/typed
 	$(PYTHON) xschem/grulla_r2.py build/typed/grulla_r2.sch
-	$(PYTHON) xschem/grulla_amplifiers.py build/typed
 	for sheet in build/typed/*.sch; do cmp $$sheet xschem/$${sheet##*/} || exit 1; done
 	$(PYTHON) -m pytest -q tests
 
-check: test
-	signoff run signoff/grulla.toml
+check: test rules signoff
 
+# every configuration runs whole, and any failure fails the target after the last one
 signoff: all
-	signoff run signoff/grulla.toml
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 $(BENCHES): all
 	signoff sim signoff/grulla.toml $@ --corner $(CORNER)

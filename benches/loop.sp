@@ -14,6 +14,8 @@ vdp dp 0 0
 vdpb dp_b 0 {vdd}
 vdpd dpd 0 {vdd*track}
 
+* in hold the gate loop's operating point converges only through ngspice's transient fallback, so
+* every point is printed and checked against the state meant before its ac runs
 .nodeset v(vgo)=1.8 v(vg)=1.8
 .control
 set num_threads=1
@@ -25,6 +27,17 @@ foreach track 1 0
     alterparam track = $track
     alterparam vac = 1
     alterparam iac = 0
+    reset
+    op
+    let balance_uv = 1e6*abs(v(na) - v(tap))
+    let gate_line = v(vg)
+    let gate = v(xcore.g1)
+    let gate_error = abs(gate - $track*gate_line)
+    echo "track $track, vin $level V: vg $&gate_line V, g1 $&gate V, op-amp input $&balance_uv uV"
+    if balance_uv > 1000 or gate_error > 0.01
+      echo "the operating point is not the state meant, no figure"
+      quit 1
+    end
     reset
     ac dec 30 1 10g
     let vv = v(vg)

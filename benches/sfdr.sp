@@ -19,6 +19,7 @@ meas tran ready_level find v(ready) at=4.9u
 meas tran vddd_level find v(vddd) at=4.9u
 if ready_level > 0.5*vddd_level
   wrdata vout.txt v(vout)
+  wrdata vh.txt v(xdut.vh)
   wrdata transient.txt v(vin) v(xdut.vg) v(xdut.vh) v(vout)
 else
   echo "ready is low when the record starts, no record written"

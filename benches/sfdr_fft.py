@@ -81,26 +81,30 @@ def spectrum(samples, cycles):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("record", help="two columns, time and value, as ngspice wrdata writes them")
+    parser.add_argument("records", nargs="+", metavar="record",
+                        help="two columns, time and value, as ngspice wrdata writes them; "
+                             "NAME=PATH prints that record's figures as sfdr_NAME_db and so on")
     parser.add_argument("--first", type=float, required=True, help="first sampling instant, s")
     parser.add_argument("--period", type=float, required=True, help="sampling period, s")
     parser.add_argument("--count", type=int, required=True, help="number of samples")
     parser.add_argument("--cycles", type=int, required=True, help="input periods in the record")
     arguments = parser.parse_args(argv)
 
-    record = arguments.record
-    if not os.path.isabs(record) and os.environ.get("SIGNOFF_DIR"):
-        record = os.path.join(os.environ["SIGNOFF_DIR"], record)
-    try:
-        times, values = read_record(record)
-        samples = sample(times, values, arguments.first, arguments.period, arguments.count)
-        sfdr, hd2, hd3 = spectrum(samples, arguments.cycles)
-    except RecordError as error:
-        print(f"sfdr_fft: {error}", file=sys.stderr)
-        return 1
-    print(f"sfdr_db = {sfdr:.2f}")
-    print(f"hd2_db = {hd2:.2f}")
-    print(f"hd3_db = {hd3:.2f}")
+    lines = []
+    for record in arguments.records:
+        name, _, path = record.rpartition("=")
+        suffix = f"_{name}" if name else ""
+        if not os.path.isabs(path) and os.environ.get("SIGNOFF_DIR"):
+            path = os.path.join(os.environ["SIGNOFF_DIR"], path)
+        try:
+            times, values = read_record(path)
+            samples = sample(times, values, arguments.first, arguments.period, arguments.count)
+            sfdr, hd2, hd3 = spectrum(samples, arguments.cycles)
+        except RecordError as error:
+            print(f"sfdr_fft: {error}", file=sys.stderr)
+            return 1
+        lines += [f"sfdr{suffix}_db = {sfdr:.2f}", f"hd2{suffix}_db = {hd2:.2f}", f"hd3{suffix}_db = {hd3:.2f}"]
+    print("\n".join(lines))
     return 0
 
 

@@ -87,6 +87,29 @@ def test_record_round_trip(tmp_path, capsys):
     assert float(figures["hd3_db"]) == pytest.approx(71.0, abs=0.5)
 
 
+def test_named_record_is_judged_apart(tmp_path, capsys):
+    out = tmp_path / "vout.txt"
+    hold = tmp_path / "vh.txt"
+    first, period = write_record(out, tone([(2, 68.0, 0.2)]))
+    write_record(hold, tone([(2, 75.0, 0.2)]))
+    status = sfdr_fft.main([str(out), f"vh={hold}", "--first", str(first), "--period", str(period),
+                            "--count", str(COUNT), "--cycles", str(CYCLES)])
+    assert status == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["hd2_db"]) == pytest.approx(68.0, abs=0.5)
+    assert float(figures["hd2_vh_db"]) == pytest.approx(75.0, abs=0.5)
+    assert float(figures["sfdr_vh_db"]) == pytest.approx(75.0, abs=0.5)
+
+
+def test_missing_named_record_fails(tmp_path, capsys):
+    out = tmp_path / "vout.txt"
+    first, period = write_record(out, tone())
+    status = sfdr_fft.main([str(out), f"vh={tmp_path / 'none.txt'}", "--first", str(first),
+                            "--period", str(period), "--count", str(COUNT), "--cycles", str(CYCLES)])
+    assert status == 1
+    assert "sfdr_db" not in capsys.readouterr().out
+
+
 def run_on(path):
     return sfdr_fft.main([str(path), "--first", "5e-6", "--period", "1e-6",
                           "--count", str(COUNT), "--cycles", str(CYCLES)])

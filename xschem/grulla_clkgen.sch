@@ -239,14 +239,16 @@ C {lab_pin.sym} 2420 400 0 0 {name=l164 lab=vss}
 T {50 fF drivers} -20 730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 800 0 0 {name=MP45 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 830 0 0 {name=l165 lab=dp_b}
-C {lab_pin.sym} -20 800 0 0 {name=l166 lab=pulse}
+C {lab_pin.sym} -20 800 0 0 {name=l166 lab=dp}
 C {lab_pin.sym} 20 770 0 0 {name=l167 lab=vdda}
 C {lab_pin.sym} 20 800 0 0 {name=l168 lab=vdda}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 1000 0 0 {name=MN46 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 970 0 0 {name=l169 lab=dp_b}
-C {lab_pin.sym} -20 1000 0 0 {name=l170 lab=pulse}
+C {lab_pin.sym} -20 1000 0 0 {name=l170 lab=dp}
 C {lab_pin.sym} 20 1030 0 0 {name=l171 lab=vss}
 C {lab_pin.sym} 20 1000 0 0 {name=l172 lab=vss}
+T {dp_b follows dp, so the pulse pass nmos turns off before its pmos;
+the other order leaves a level-dependent step on the dummy gate} -20 1090 0 0 0.2 0.2 {}
 T {minimum} 180 730 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 800 0 0 {name=MP47 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 830 0 0 {name=l173 lab=pulse_b}

@@ -79,3 +79,19 @@ T {0.85 pF, holds the line for the dummy pulse and sets the loop crossover} 720 
 C {sg13g2_pr/cap_cmim.sym} 700 0 0 0 {name=CG model=cap_cmim w=23.8e-6 l=23.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 700 -30 0 0 {name=l41 lab=vg}
 C {lab_pin.sym} 700 30 0 0 {name=l42 lab=vss}
+T {row dummies, gates on vss: D ends the row on vh, X keeps M2 an interior finger and parts na and vin from vh} 320 -640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 -600 0 0 {name=MDE l=0.45u w=3.8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 -600 0 0 {name=l43 lab=vss}
+C {lab_pin.sym} 320 -630 0 0 {name=l44 lab=vh}
+C {lab_pin.sym} 320 -570 0 0 {name=l45 lab=vh}
+C {lab_pin.sym} 320 -600 0 0 {name=l46 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 -600 0 0 {name=MXV l=0.45u w=1.9u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 480 -600 0 0 {name=l47 lab=vss}
+C {lab_pin.sym} 520 -630 0 0 {name=l48 lab=vh}
+C {lab_pin.sym} 520 -570 0 0 {name=l49 lab=vin}
+C {lab_pin.sym} 520 -600 0 0 {name=l50 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 -600 0 0 {name=MXN l=0.45u w=1.9u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 -600 0 0 {name=l51 lab=vss}
+C {lab_pin.sym} 720 -630 0 0 {name=l52 lab=vh}
+C {lab_pin.sym} 720 -570 0 0 {name=l53 lab=na}
+C {lab_pin.sym} 720 -600 0 0 {name=l54 lab=vss}

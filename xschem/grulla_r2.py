@@ -1,17 +1,15 @@
 #!/usr/bin/env python3
-"""Types out grulla_r2.sch: the R2 string with 16 taps and its 4-level tap tree."""
+"""Types out grulla_r2.sch: the R2 string of equal rppd units and its 4-level tap tree."""
 
 import sys
 
 STEPS = 16
-NOMINAL_OHM = 3350.0
-SHEET_OHM = 260.0
-END_OHM = 35e-6 / 2e-6
+BASE_UNITS = 26
 WIDTH_UM = 2.0
 
-
-def rppd_length_um(ohm):
-    return round((ohm - 2 * END_OHM) / (SHEET_OHM / WIDTH_UM), 3)
+# 0.505 um gives 100.4 ohm at 25 C in the kit's rppd model, heads included, against the
+# 100.5 ohm unit (3% of 3.35 kohm); 0.5 um is the kit's shortest rppd
+UNIT_LENGTH_UM = 0.505
 
 
 def instance(symbol, x, y, attributes):
@@ -30,10 +28,10 @@ class Sheet:
     def text(self, x, y, words):
         self.lines.append(f"T {{{words}}} {x} {y} 0 0 0.2 0.2 {{}}")
 
-    def resistor(self, name, x, y, plus, minus, length_um):
+    def unit(self, name, x, y, plus, minus):
         self.lines.append(instance(
             "sg13g2_pr/rppd.sym", x, y,
-            f"name={name} w={WIDTH_UM}e-6 l={length_um}e-6 model=rppd body=vss spiceprefix=X b=0 m=1"))
+            f"name={name} w={WIDTH_UM}e-6 l={UNIT_LENGTH_UM}e-6 model=rppd body=vss spiceprefix=X b=0 m=1"))
         self.label(x, y - 30, plus)
         self.label(x, y + 30, minus)
 
@@ -51,21 +49,26 @@ class Sheet:
 
 def main(path):
     sheet = Sheet()
+    sheet.text(-400, -760, "typed out by grulla_r2.py, do not edit by hand")
     ports = [("ipin", "top"), ("ipin", "vin"), ("opin", "tap")]
     ports += [("ipin", f"t{bit}{suffix}") for bit in range(4) for suffix in ("", "_b")]
     ports += [("iopin", "vdda"), ("iopin", "vss")]
     for index, (kind, net) in enumerate(ports):
         sheet.lines.append(instance(f"{kind}.sym", -400, -600 + 30 * index, f"name=p{index + 1} lab={net}"))
 
-    sheet.text(0, -660, "string, 2 um rppd for matching")
-    base = rppd_length_um(0.79 * NOMINAL_OHM)
-    step = rppd_length_um(0.03 * NOMINAL_OHM)
-    sheet.resistor("RB", 0, -600, "r0", "vin", base)
-    sheet.text(40, -610, "0.79 of nominal")
+    # base, 26 units from vin to r0
+    sheet.text(0, -700, "string of equal 2 um rppd units, the same unit as the layout, so the tap ratios hold whatever the heads")
+    sheet.text(0, -670, "26 base units put r0 at 0.78 of nominal")
+    for index in range(1, BASE_UNITS + 1):
+        upper = "r0" if index == BASE_UNITS else f"b{index}"
+        lower = "vin" if index == 1 else f"b{index - 1}"
+        sheet.unit(f"RB{index}", 80 * (index - 1), -600, upper, lower)
+
+    # steps, one unit each from r0 to top
+    sheet.text(80 * BASE_UNITS, -670, "one unit per 3% step")
     for code in range(1, STEPS):
         upper = "top" if code == STEPS - 1 else f"r{code}"
-        sheet.resistor(f"RS{code}", 80 * code, -600, upper, f"r{code - 1}", step)
-    sheet.text(120, -540, "3% steps")
+        sheet.unit(f"RS{code}", 80 * (BASE_UNITS + code - 1), -600, upper, f"r{code - 1}")
 
     sheet.text(0, -440, "tap tree, carries no current, so minimum size")
     nodes = [f"r{code}" for code in range(STEPS - 1)] + ["top"]

@@ -1,0 +1,166 @@
+#!/usr/bin/env python3
+"""Measures LU.b and the wide-line spacing rules of SG13G2 on GDS files.
+
+Usage: check_rules.py FILE.gds ...  (or klayout -zz -r check_rules.py -rd gds="FILE ...")
+Exits 1 on any violation and 2 when a file cannot be checked.
+"""
+
+import math
+import os
+import sys
+
+import klayout.db as db
+
+ACTIV, PSD, NSD_BLOCK, NWELL, PWELL_BLOCK = (1, 0), (14, 0), (7, 21), (31, 0), (46, 21)
+INDUCTOR = (27, 0)
+
+LU_B_UM = 20.0
+
+# (rule, layer, line wider than, parallel run above, space), from the kit's DRC deck
+WIDE_SPACE = [
+    ("M1.e", (8, 0), 0.3, 1.0, 0.22),
+    ("M1.f", (8, 0), 10.0, 10.0, 0.6),
+]
+for number, layer in ((2, (10, 0)), (3, (30, 0)), (4, (50, 0)), (5, (67, 0))):
+    WIDE_SPACE += [(f"M{number}.e", layer, 0.39, 1.0, 0.24), (f"M{number}.f", layer, 10.0, 10.0, 0.6)]
+WIDE_SPACE.append(("TM2.bR", (134, 0), 5.0, 50.0, 5.0))
+
+# a 128-gon inscribed in the circle is exact along the axes and at most 12 nm short at 20 um,
+# so the check errs on the strict side
+CIRCLE_POINTS = 128
+
+
+class Unreadable(Exception):
+    pass
+
+
+def load(path):
+    if not os.path.isfile(path):
+        raise Unreadable(f"{path}: no such file")
+    if os.path.getsize(path) == 0:
+        raise Unreadable(f"{path}: empty file")
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except RuntimeError as error:
+        raise Unreadable(f"{path}: cannot be read ({str(error).splitlines()[0]})")
+    tops = layout.top_cells()
+    if not tops or all(top.bbox().empty() for top in tops):
+        raise Unreadable(f"{path}: no shapes")
+    return layout, tops
+
+
+def region(layout, tops, layer):
+    index = layout.find_layer(*layer)
+    result = db.Region()
+    if index is None:
+        return result
+    for top in tops:
+        result += db.Region(top.begin_shapes_rec(index))
+    return result.merged()
+
+
+def circle(radius, dbu):
+    points = []
+    for step in range(CIRCLE_POINTS):
+        angle = 2 * math.pi * step / CIRCLE_POINTS
+        points.append(db.Point(round(radius * math.cos(angle) / dbu), round(radius * math.sin(angle) / dbu)))
+    return db.Polygon(points)
+
+
+def reach(ties, radius, dbu):
+    if radius <= 0:
+        return ties.dup()
+    return ties.minkowski_sum(circle(radius, dbu)).merged()
+
+
+def check_lu_b(layout, tops):
+    dbu = layout.dbu
+    activ = region(layout, tops, ACTIV)
+    psd = region(layout, tops, PSD)
+    extent = db.Region()
+    for top in tops:
+        extent.insert(top.bbox())
+    pwell = extent - region(layout, tops, NWELL) - region(layout, tops, PWELL_BLOCK)
+    n_plus = ((activ - psd - region(layout, tops, NSD_BLOCK)) & pwell).merged()
+    ties = (activ & psd & pwell).merged()
+    if n_plus.is_empty():
+        return 0, 0.0
+    if ties.is_empty():
+        return n_plus.count(), math.inf
+
+    far = n_plus - reach(ties, LU_B_UM, dbu)
+    violations = n_plus.interacting(far).count() if not far.is_empty() else 0
+
+    # largest distance from any n+ point to a tie, by bisection to 1 nm
+    low, high = 0.0, (n_plus.bbox() + ties.bbox()).to_dtype(dbu).perimeter() / 2
+    if (n_plus - ties).is_empty():
+        return violations, 0.0
+    while high - low > 0.001:
+        middle = (low + high) / 2
+        if (n_plus - reach(ties, middle, dbu)).is_empty():
+            high = middle
+        else:
+            low = middle
+    return violations, high
+
+
+def check_wide_space(layout, tops):
+    dbu = layout.dbu
+    results = []
+    for rule, layer, width, run, space in WIDE_SPACE:
+        metal = region(layout, tops, layer)
+        if layer == (134, 0):
+            metal -= region(layout, tops, INDUCTOR)
+        half = round(width / 2 / dbu)
+        wide = metal.sized(-half).sized(half)
+        if wide.is_empty():
+            results.append((rule, space, 0, None))
+            continue
+
+        # look out to twice the rule, so a passing layout still reports its closest space
+        pairs = metal.separation_check(wide, round(2 * space / dbu), False, db.Region.Euclidian, None,
+                                       round((run + 0.001) / dbu), None)
+        spaces = [pair.distance() * dbu for pair in pairs.each()]
+        violations = sum(1 for value in spaces if value < space - dbu / 2)
+        results.append((rule, space, violations, min(spaces) if spaces else None))
+    return results
+
+
+def check(path):
+    layout, tops = load(path)
+    lu_violations, lu_worst = check_lu_b(layout, tops)
+    spacing = check_wide_space(layout, tops)
+
+    print(f"{path}:")
+    print(f"lu_b.violations = {lu_violations}")
+    print(f"lu_b.worst_um = {lu_worst:.3f}")
+    total = sum(count for _, _, count, _ in spacing)
+    print(f"wide_space.violations = {total}")
+    margins = [closest - space for _, space, _, closest in spacing if closest is not None]
+    print(f"wide_space.worst_margin_um = {min(margins) if margins else math.inf:.3f}")
+    for rule, space, count, closest in spacing:
+        if closest is not None:
+            print(f"wide_space.{rule}.violations = {count}")
+            print(f"wide_space.{rule}.closest_um = {closest:.3f}")
+    return lu_violations + total
+
+
+def main(paths):
+    if not paths:
+        print("check_rules: no GDS file given", file=sys.stderr)
+        return 2
+    status = 0
+    for path in paths:
+        try:
+            if check(path):
+                status = max(status, 1)
+        except Unreadable as error:
+            print(f"check_rules: {error}", file=sys.stderr)
+            status = 2
+    return status
+
+
+if __name__ == "__main__":
+    given = globals().get("gds")
+    sys.exit(main(given.split() if given else sys.argv[1:]))
