@@ -9,8 +9,12 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 BENCHES := sfdr pedestal ron ron_trim loop buffer wakeup pd active
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typ
+RUNS := benches/outside_ci.toml
+RECORD := $(PYTHON) benches/record_run.py
+CROSSINGS := slow_hot,fast_cold,fast_hot_low,slow_bcs,fast_wcs
 
 .PHONY: all netlists rtl gds rules test check signoff plot clean $(BENCHES)
+.PHONY: crossings sfdr-reltol wakeup-phases power-up vddd-off pd-pulse
 
 all: netlists rtl gds
 
@@ -67,6 +71,37 @@ $(BENCHES): all
 plot: all
 	signoff sim signoff/grulla.toml sfdr --corner typ
 	$(PYTHON) benches/plot_sfdr.py build/signoff/grulla.sim.sfdr/spec/sfdr/typ doc/sfdr_transient.png
+
+# runs outside CI; each appends its result, failures too, to doc/runs.rst
+crossings: all
+	-signoff sim $(RUNS) ron loop buffer pedestal pd --corner $(CROSSINGS) -j 6 --out build/runs/$@ | tee build/runs/$@.log
+	$(RECORD) build/runs/$@.log --run $@ --check "ron.flatness_pct <= 5" --check "loop.pm_deg >= 55" \
+	  --check "buffer.pm_deg >= 55" --check "pedestal.hd2_db >= 66" --check "pd.idda_na <= 100"
+
+build/runs/sfdr_reltol.sp: benches/sfdr.sp
+	@mkdir -p build/runs
+	sed 's/^\.options reltol=1e-5 /.options reltol=1e-6 /' $< > $@
+	grep -q "reltol=1e-6" $@
+
+sfdr-reltol: all build/runs/sfdr_reltol.sp
+	-signoff sim $(RUNS) sfdr sfdr_reltol --corner typ -j 2 --out build/runs/$@ | tee build/runs/$@.log
+	$(RECORD) build/runs/$@.log --run $@ --check "|sfdr.sfdr_db - sfdr_reltol.sfdr_db| < 1"
+
+wakeup-phases: all
+	-signoff sim $(RUNS) wakeup_phases --corner slow --out build/runs/$@ | tee build/runs/$@.log
+	$(RECORD) build/runs/$@.log --run $@ --check "wakeup_phases.wake_us <= 2"
+
+power-up: all
+	-signoff sim $(RUNS) power_up --corner typ --out build/runs/$@ | tee build/runs/$@.log
+	$(RECORD) build/runs/$@.log --run $@ --check "power_up.wake_us <= 2"
+
+vddd-off: all
+	-signoff sim $(RUNS) vddd_off --corner typ --out build/runs/$@ | tee build/runs/$@.log
+	$(RECORD) build/runs/$@.log --run $@ --check "vddd_off.blocks_awake <= 0" --check "vddd_off.idda_na <= 100"
+
+pd-pulse: all
+	-signoff sim $(RUNS) pd_pulse --corner typ --out build/runs/$@ | tee build/runs/$@.log
+	$(RECORD) build/runs/$@.log --run $@ --check "pd_pulse.pd_pulse_failures <= 0" --check "pd_pulse.wake_us <= 2"
 
 clean:
 	rm -rf build

@@ -1,5 +1,9 @@
 * the whole sampler in its bench: 50 ohm source, bias current, trim pins and the DAC load
 * the deck sets vin_dc, vin_amp, fin, vin_phase (degrees), t_pd, clk_delay and seq_pulses, and includes the top level and trim.inc
+* a deck that sets t_vdda, vddd_on or t_pulse does so after this file
+
+* defaults: vdda 0.1 us after vddd, the core supply on, no second pd pulse
+.param t_vdda = 0.1u vddd_on = 1 t_pulse = 1
 
 xdut vin vout ibias clk clk_seq pd trim0 trim1 trim2 trim3 ready vdda vddd 0 grulla_sampler
 
@@ -8,10 +12,10 @@ xdut vin vout ibias clk clk_seq pd trim0 trim1 trim2 trim3 ready vdda vddd 0 gru
 * from zero with uic: the whole circuit's operating point does not converge (see the failures)
 * supplies through their pad and bond-wire resistance, decoupled on chip; an ideal source straight
 * on the switching std cells stops the transient with a time step too small
-vdda vdda_pad 0 pwl(0 0 0.1u 0 0.2u {vdd})
+vdda vdda_pad 0 pwl(0 0 {t_vdda} 0 {t_vdda + 0.1u} {vdd})
 rdda vdda_pad vdda 0.5
 xdecap_a vdda 0 cap_cmim w=40e-6 l=40e-6 m=1
-vddd vddd_pad 0 pwl(0 0 0.1u {vddd})
+vddd vddd_pad 0 pwl(0 0 0.1u {vddd*vddd_on})
 rddd vddd_pad vddd 0.5
 xdecap_d vddd 0 cap_cmim w=40e-6 l=40e-6 m=1
 iibias 0 ibias 10u
@@ -20,12 +24,14 @@ rsrc src vin 50
 xload vout 0 cap_cmim w=36.5e-6 l=36.5e-6 m=1
 
 * clk_seq and power-down with 0.1 ns edges; t_pd is at least 0.3 us, and the deck drives clk
-vseq seq_src 0 pulse(0 {vddd} 0 0.1n 0.1n 31.15n 62.5n {seq_pulses})
+vseq seq_src 0 pulse(0 {vddd*vddd_on} 0 0.1n 0.1n 31.15n 62.5n {seq_pulses})
 rseq seq_src clk_seq 50
-vpd pd_src 0 pwl(0 0 0.1u {vddd} {t_pd} {vddd} {t_pd + 0.1n} 0)
+* a second pd pulse of 200 ns at t_pulse, after the run unless a deck moves it
+vpd pd_src 0 pwl(0 0 0.1u {vddd*vddd_on} {t_pd} {vddd*vddd_on} {t_pd + 0.1n} 0
++ {t_pulse} 0 {t_pulse + 0.1n} {vddd} {t_pulse + 200n} {vddd} {t_pulse + 200.1n} 0)
 rpd pd_src pd 50
 
-vtrim0 trim0 0 {vddd*trim0}
-vtrim1 trim1 0 {vddd*trim1}
-vtrim2 trim2 0 {vddd*trim2}
-vtrim3 trim3 0 {vddd*trim3}
+vtrim0 trim0 0 {vddd*vddd_on*trim0}
+vtrim1 trim1 0 {vddd*vddd_on*trim1}
+vtrim2 trim2 0 {vddd*vddd_on*trim2}
+vtrim3 trim3 0 {vddd*vddd_on*trim3}

@@ -4,6 +4,7 @@
 ngspice cannot reset a d_cosim instance or hold two Icarus instances, so each case is a run of its own.
 """
 
+import argparse
 import os
 import re
 import subprocess
@@ -19,7 +20,9 @@ WINDOW_EDGE = 1.5625e-6
 PHASES = {"first": 0.2e-9, "missed": -0.2e-9}
 FIN = 484.375e3
 INPUTS = {"low": (0.1, 0.0), "high": (1.1, 0.0), "sine": (0.6, 0.5)}
-WORKERS = 3
+# the sweep: every clk_seq phase of the clk fall against the window edge, 1.1 V input
+SWEEP_PHASES = {f"phase{k:02d}": -0.2e-9 + k * CLK_SEQ for k in range(16)}
+SWEEP_INPUTS = {"high": INPUTS["high"]}
 
 
 def sequencer_parameters(path):
@@ -75,7 +78,12 @@ def run(folder, name, deck):
     return name, status
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--sweep", action="store_true", help="all 16 clk_seq phases of the clk fall, 1.1 V input")
+    parser.add_argument("--workers", type=int, default=1, help="ngspice runs at once")
+    arguments = parser.parse_args(argv)
+    phases, inputs = (SWEEP_PHASES, SWEEP_INPUTS) if arguments.sweep else (PHASES, INPUTS)
     root = os.getcwd()
     folder = os.environ["SIGNOFF_DIR"]
     with open(os.path.join(root, "benches", "wakeup.sp")) as handle:
@@ -84,8 +92,8 @@ def main():
     release = WINDOW_EDGE - (edges - 1) * CLK_SEQ - 0.2 * CLK_SEQ
     cases = {f"{phase}_{label}": case_deck(template, root, f"{phase}_{label}",
                                            case_line(release, offset, level, amplitude))
-             for phase, offset in PHASES.items() for label, (level, amplitude) in INPUTS.items()}
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+             for phase, offset in phases.items() for label, (level, amplitude) in inputs.items()}
+    with ThreadPoolExecutor(max_workers=arguments.workers) as pool:
         results = list(pool.map(lambda item: run(folder, *item), cases.items()))
     failed = [name for name, status in results if status != 0]
     missing = [name for name in cases if not os.path.exists(os.path.join(folder, f"wake_{name}.txt"))]

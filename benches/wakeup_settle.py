@@ -56,8 +56,9 @@ def wake_time(case, release):
 
     falls = crossings(time, case["v(clk)"], rising=False)
     ready_rises = crossings(time, case["v(ready)"], rising=True)
+    ready_rises = ready_rises[ready_rises > release]
     if len(ready_rises) == 0:
-        raise WakeError("ready never rises")
+        raise WakeError("ready never rises after the release")
     flagged = [k for k, fall in enumerate(falls) if fall < ready_rises[0]]
     if not flagged or falls[flagged[-1]] < release:
         raise WakeError("no hold edge after the release precedes ready")
