@@ -30,8 +30,8 @@ meas tran loop_after find v(xdut.loop_on) at=6.85u
 echo "ready $&ready_before V before the pulse, $&ready_after V 30 ns into it"
 echo "during the pulse, at most: bias_en $&logic_after, amp_en $&amp_logic, loop_en $&loop_logic, clk_en $&gate_logic V"
 echo "at 80 ns into it: en_bias $&bias_after, en_amp $&amp_after, loop_on $&loop_after V"
-let missed = (ready_before < 0.6) + (ready_after > 0.3) + (logic_after > 0.3) + (amp_logic > 0.3)
-let missed = missed + (loop_logic > 0.3) + (gate_logic > 0.3) + (bias_after > 0.3) + (amp_after > 0.3) + (loop_after > 0.3)
+let missed = (ready_before lt 0.6) + (ready_after gt 0.3) + (logic_after gt 0.3) + (amp_logic gt 0.3)
+let missed = missed + (loop_logic gt 0.3) + (gate_logic gt 0.3) + (bias_after gt 0.3) + (amp_after gt 0.3) + (loop_after gt 0.3)
 echo "pd_pulse_failures = $&missed"
 wrdata wake.txt v(clk) v(ready) v(vin) v(vout)
 .endc

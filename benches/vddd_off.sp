@@ -23,7 +23,7 @@ meas tran gate_max max v(xdut.vg) from=5u to=10u
 let idda_na = -1e9*charge/5u
 echo "en_bias $&bias_max V, en_amp $&amp_max V, loop_on $&loop_max V, clk_a $&clock_max V, vg $&gate_max V at most"
 echo "idda_na = $&idda_na"
-let awake = (bias_max > 0.3) + (amp_max > 0.3) + (loop_max > 0.3) + (clock_max > 0.3) + (gate_max > 0.3)
+let awake = (bias_max gt 0.3) + (amp_max gt 0.3) + (loop_max gt 0.3) + (clock_max gt 0.3) + (gate_max gt 0.3)
 echo "blocks_awake = $&awake"
 .endc
 .end

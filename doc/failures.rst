@@ -108,3 +108,62 @@ First flagged sample held late
 One Icarus simulation per ngspice run
    A d_cosim instance can neither be reset nor used twice in one run, so the wake-up bench could
    not step through its cases. It is a command that runs one ngspice for each case.
+
+Charge injection
+----------------
+
+Level-dependent pedestal from the dummy pulse's end
+   The CI run of the first complete circuit showed HD2 of -68.9 dBc already on the hold node at
+   typical and -67.3 dBc at fast. The ``pedestal`` bench (eleven DC levels, one hold each) gave a
+   held error bowed by 354 uV over the range at typical, an HD2 equivalent of 70.3 dB. Runs with
+   the dummy pulse taken from ideal sources found the cause. The pulse pass gate's pMOS turned
+   off first, because dp_b came from one inverter and dp from two, so its nMOS alone released its
+   channel charge onto the floating dummy gate, and that charge depends strongly on the gate-line
+   level (the nMOS has little overdrive near 2.3 V). MD is on through the hold, so the step on its
+   gate reaches vh through its channel. With ideal edges the curvature was 618 uV with the pMOS
+   first, 105 uV with the nMOS first and 70 uV with both together. Starting the pulse 2 ns later,
+   after M1 is off, changed nothing (69 uV either way). dp_b now comes from an inverter on dp, so
+   the nMOS always turns off first. The curvature fell to 37, 26 and 69 uV at typical, slow and
+   fast (HD2 equivalent 90.8, 96.5 and 83.5 dB), with the core, op-amp and R2 extracted.
+
+Gate-loop bench
+---------------
+
+Operating point in hold found only by the transient fallback
+   In hold, M1's gate is on vss and the dummy gate has no DC path, so vh and the dummy gate float
+   and gmin and source stepping fail at every input level, while the three track points converge.
+   Resistors of 1 Tohm from the floating nodes did not help. The bench now runs ``op`` before each
+   pair of AC runs, prints the gate line, M1's gate and the op-amp's input voltage, and stops
+   without a figure unless the op-amp inputs balance within 1 mV and M1's gate is at the gate
+   line in track and at vss in hold.
+
+Layout
+------
+
+Thick-oxide spacing at the core's switch row
+   Each gate switch had its own ThickGateOx box, 0.6 um from the next against the 0.86 um rule
+   (TGO.e), and one came within 0.27 um of the well tie (TGO.b). One ThickGateOx box now covers
+   the whole switch row.
+
+Well around a tie under thick oxide
+   NW.e1 asks for 0.62 um of n-well around an n+ tie inside ThickGateOx, and the kit cell's own
+   0.24 um failed in the core and in R2. The wells are drawn 0.7 um around their ties.
+
+Via spacing on the hold node
+   The two Via1 cuts where vh leaves its Metal1 bus were 0.06 um apart against 0.22 um (V1.b).
+   They were moved 0.31 um apart.
+
+Open strips in the op-amp
+   The Metal3 stubs of the row whose tracks run below it stopped short of their own vias, so every
+   strip of that row was open. LVS found it at once. Each stub is now drawn from its lower to its
+   upper end, whichever way it runs.
+
+Contacts on contacts at the substrate ring corners
+   The op-amp's first DRC run found the contacts of the horizontal ring strips on top of those of
+   the ring sides (Cnt.b, CntB.a, M1.c1). The strip contacts now stop 0.8 um short of the corners.
+
+Implant slivers between resistor units
+   Kit rppd cells side by side at a 2.4 um pitch left slivers of pSD and EXTBlock 0.04 um wide
+   between the units, which gave 212 pSD.b and EXTB.b errors. One pSD box and one EXTBlock box now
+   cover the whole row, and one pSD box runs along each side of the substrate ring, whose corner
+   strips had left pSD 0.24 um apart.
