@@ -5,6 +5,7 @@ CELLS := grulla_bias grulla_opamp grulla_core grulla_r2 grulla_hold grulla_buffe
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := grulla_core grulla_opamp grulla_r2
 GDS := $(LAYOUTS:%=build/gds/%.gds)
+MERGED := $(LAYOUTS:%=build/merged/%.spice)
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 BENCHES := sfdr pedestal ron ron_trim loop buffer wakeup pd active
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -13,10 +14,10 @@ RUNS := benches/outside_ci.toml
 RECORD := $(PYTHON) benches/record_run.py
 CROSSINGS := slow_hot,fast_cold,fast_hot_low,slow_bcs,fast_wcs
 
-.PHONY: all netlists rtl gds rules test check signoff plot clean $(BENCHES)
+.PHONY: all netlists rtl gds merged rules test check signoff plot clean $(BENCHES)
 .PHONY: crossings sfdr-reltol wakeup-phases power-up vddd-off pd-pulse
 
-all: netlists rtl gds
+all: netlists rtl gds merged
 
 netlists: $(NETLISTS)
 
@@ -39,6 +40,18 @@ build/gds/%.gds: layout/%.py
 	@mkdir -p build/gds
 	$(KLAYOUT) -r $< -rd output=$(CURDIR)/$@
 	@test -s $@ || { echo "$< wrote no layout"; exit 1; }
+
+# the whole-circuit benches simulate Magic's extraction with parallel fingers merged
+merged: $(MERGED)
+
+.PRECIOUS: build/extracted/%.spice
+
+build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice
+	signoff extract signoff/$*.toml $*
+
+build/merged/%.spice: build/extracted/%.spice layout/merge_parallel.py
+	@mkdir -p build/merged
+	$(PYTHON) layout/merge_parallel.py $< $@
 
 rules: $(GDS)
 	$(KLAYOUT) -r layout/check_rules.py -rd gds="$(GDS)"

@@ -28,14 +28,20 @@ in the check, which is the specification's limit where the specification has one
      - ``vddd_off.idda_na <= 100``: none
      - fail, no figure
    * - 2026-12-25
-     - 6582197
+     - 6582197-dirty
      - vddd-off
      - typ
      - ``vddd_off.blocks_awake <= 0``: 0
      - pass
    * - 2026-12-25
-     - 6582197
+     - 6582197-dirty
      - vddd-off
      - typ
      - ``vddd_off.idda_na <= 100``: 16.06
+     - pass
+   * - 2026-12-25
+     - bd2334a-dirty
+     - power-up
+     - typ
+     - ``power_up.wake_us <= 2``: 1.029
      - pass
