@@ -17,6 +17,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save clk ready vin vout
+* wakeup_run.py sets the stop time of each case
 tran 0.5n 10.1u 0 1n uic
 wrdata wake.txt v(clk) v(ready) v(vin) v(vout)
 .endc

@@ -45,10 +45,20 @@ def window_edge_count(parameters):
     return 1 + count_end + parameters["HOLD_GUARD"]
 
 
+def flagged_fall(offset):
+    """The clk fall that ready flags, for a fall offset from the window edge."""
+    return WINDOW_EDGE + offset if offset > 0 else WINDOW_EDGE + 1e-6 + offset
+
+
+def stop_time(offset):
+    """The run ends 0.1 us after the read of the last steady-state sample."""
+    return flagged_fall(offset) + max(wakeup_settle.STEADY_SAMPLES) * 1e-6 + wakeup_settle.HOLD_READ + 0.1e-6
+
+
 def case_line(release, offset, level, amplitude):
     """The deck's parameter line for one case: the release 12.5 ns before a clk_seq edge, the clk
     fall offset from the window edge, and a sine crossing its mid-level upwards at the flagged fall."""
-    fall = WINDOW_EDGE + offset if offset > 0 else WINDOW_EDGE + 1e-6 + offset
+    fall = flagged_fall(offset)
     phase = (-360.0 * FIN * fall) % 360.0
     # the bench's clk falls at clk_delay + 0.5 us and every 1 us after
     clk_delay = WINDOW_EDGE + offset - 1.5e-6
@@ -56,7 +66,7 @@ def case_line(release, offset, level, amplitude):
             f"t_pd = {release:.6g} clk_delay = {clk_delay:.6g}")
 
 
-def case_deck(template, root, name, line):
+def case_deck(template, root, name, line, stop):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     lines = template.replace("$ROOT", root).splitlines()
@@ -65,6 +75,9 @@ def case_deck(template, root, name, line):
     body, count = re.subn(r"^\.param vin_dc = .*$", line, body, flags=re.M)
     if count != 1:
         raise SystemExit("wakeup_run: the deck's case line is missing")
+    body, count = re.subn(r"^tran 0\.5n \S+ ", f"tran 0.5n {stop:.4g} ", body, flags=re.M)
+    if count != 1:
+        raise SystemExit("wakeup_run: the deck's tran line is missing")
     body = body.replace("wrdata wake.txt", f"wrdata wake_{name}.txt")
     return f"{lines[0]}\n.include {header}\n.include {netlist}\n{body}\n"
 
@@ -91,7 +104,7 @@ def main(argv=None):
     edges = window_edge_count(sequencer_parameters(os.path.join(root, "rtl", "grulla_seq.sv")))
     release = WINDOW_EDGE - (edges - 1) * CLK_SEQ - 0.2 * CLK_SEQ
     cases = {f"{phase}_{label}": case_deck(template, root, f"{phase}_{label}",
-                                           case_line(release, offset, level, amplitude))
+                                           case_line(release, offset, level, amplitude), stop_time(offset))
              for phase, offset in phases.items() for label, (level, amplitude) in inputs.items()}
     with ThreadPoolExecutor(max_workers=arguments.workers) as pool:
         results = list(pool.map(lambda item: run(folder, *item), cases.items()))

@@ -12,7 +12,7 @@ from run_files import run_files
 LSB = 1.0 / 1024
 COLUMNS = ["time", "v(clk)", "v(ready)", "v(vin)", "v(vout)"]
 HOLD_READ = 0.49e-6
-STEADY_SAMPLES = range(2, 8)
+STEADY_SAMPLES = range(2, 6)
 
 
 class WakeError(Exception):

@@ -45,3 +45,15 @@ in the check, which is the specification's limit where the specification has one
      - typ
      - ``power_up.wake_us <= 2``: 1.029
      - pass
+   * - 2026-12-25
+     - 77c85f7-dirty
+     - pd-pulse
+     - typ
+     - ``pd_pulse.pd_pulse_failures <= 0``: 0
+     - pass
+   * - 2026-12-25
+     - 77c85f7-dirty
+     - pd-pulse
+     - typ
+     - ``pd_pulse.wake_us <= 2``: 1.589
+     - pass
