@@ -87,7 +87,7 @@ plot: all
 
 # runs outside CI; each appends its result, failures too, to doc/runs.rst
 crossings: all
-	-signoff sim $(RUNS) ron loop buffer pedestal pd --corner $(CROSSINGS) -j 6 --out build/runs/$@ | tee build/runs/$@.log
+	-signoff sim $(RUNS) ron loop buffer pedestal pd --corner $(CROSSINGS) -j 4 --out build/runs/$@ | tee build/runs/$@.log
 	$(RECORD) build/runs/$@.log --run $@ --check "ron.flatness_pct <= 5" --check "loop.pm_deg >= 55" \
 	  --check "buffer.pm_deg >= 55" --check "pedestal.hd2_db >= 66" --check "pd.idda_na <= 100"
 
