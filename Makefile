@@ -14,7 +14,7 @@ RUNS := benches/outside_ci.toml
 RECORD := $(PYTHON) benches/record_run.py
 CROSSINGS := slow_hot,fast_cold,fast_hot_low,slow_bcs,fast_wcs
 
-.PHONY: all netlists rtl gds merged rules test check signoff plot clean $(BENCHES)
+.PHONY: all netlists rtl gds merged rules layout-plots test check signoff plot clean $(BENCHES)
 .PHONY: crossings sfdr-reltol wakeup-phases power-up vddd-off pd-pulse
 
 all: netlists rtl gds merged
@@ -52,6 +52,11 @@ build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice
 build/merged/%.spice: build/extracted/%.spice layout/merge_parallel.py
 	@mkdir -p build/merged
 	$(PYTHON) layout/merge_parallel.py $< $@
+
+layout-plots: $(LAYOUTS:%=doc/layout_%.png)
+
+doc/layout_%.png: build/gds/%.gds layout/plot_layout.py
+	$(KLAYOUT) -r layout/plot_layout.py -rd gds=$< -rd png=$@
 
 rules: $(GDS)
 	$(KLAYOUT) -r layout/check_rules.py -rd gds="$(GDS)"

@@ -36,7 +36,8 @@ now covers it, or says that none has run yet.
      - blocks every row at slow
      - The shifters are sized at the slow corner with a factor of 2 in hand, and only clk and the
        enables are shifted; the phases and the dummy pulse are made on vdda.
-     - ``sfdr`` and ``wakeup`` at the slow corner. The crossing run at slow and 125 C has not run yet.
+     - ``sfdr`` and ``wakeup`` at the slow corner, and ``make crossings`` at slow and 125 C (see the
+       runs log).
    * - Op-amp gain and CMRR near 70 dB take about 1.5% of the Ron flatness budget, more where the
        gate line nears vdda - 0.4 V.
      - costs margin
@@ -48,8 +49,8 @@ now covers it, or says that none has run yet.
      - ``sfdr`` prints HD2 and HD3; ``loop`` includes the gate-line capacitor.
    * - At reltol = 1e-4 the simulator's own error is near -73 dBc.
      - costs margin
-     - ``sfdr`` runs at reltol = 1e-5 with a 2 ns step limit.
-     - The rerun at reltol = 1e-6 has not been built yet (pending).
+     - ``sfdr`` runs at reltol = 1e-5 with a 1 ns step limit.
+     - ``make sfdr-reltol`` at typical (see the runs log).
    * - The whole-circuit SFDR run alone could fill the CI time.
      - costs margin
      - clk_seq stops once ready is high, the sequencer enters through d_cosim, only the nodes that a
@@ -61,13 +62,14 @@ now covers it, or says that none has run yet.
      - A clk fall counts only when it comes more than one clk_seq cycle after the count's end.
        ``wakeup`` puts a clk fall 0.2 ns either side of the clk_seq edge that opens ready's window,
        at 0.1 and 1.1 V and with a 484 kHz input.
-     - ``wakeup`` (row wakeup). The sweep over all 16 phases has not been built yet (pending).
+     - ``wakeup`` (row wakeup), and ``make wakeup-phases`` over all 16 phases at slow (see the runs
+       log).
    * - With vddd off the enable shifters are undefined, and with vdda off vin back-powers vdda
        through R2 and the current source.
      - minor
      - The enable shifters rest in the power-down state without vddd. The datasheet limits vin to
        vdda + 0.3 V with vdda present.
-     - The run with vddd at 0 V has not been built yet (pending).
+     - ``make vddd-off`` (see the runs log).
    * - If forced track ends when ready rises, or a latch-type clock gate opens while clk is high,
        the first flagged sample is held at the wrong instant (0.19 to 0.29 V off for a 484 kHz
        input), and a wake-up bench with DC inputs cannot see it.
@@ -82,13 +84,79 @@ now covers it, or says that none has run yet.
    * - The SFDR rows run on schematics with estimated wire loads, so coupling in the drawn core could
        cost the main figure unseen.
      - blocks the release
-     - The sfdr deck must instantiate the extracted op-amp, core and R2 and fail when one is missing.
-     - Not built yet: the blocks are not drawn (pending).
+     - The op-amp, core and R2 are drawn, and every bench of the macro simulates them extracted.
+     - rows sfdr_typical and sfdr at every corner, with the three blocks extracted.
    * - Powered up with pd low, the sequencer starts uncleared and can raise ready with no analog
        supply.
      - blocks correct use
      - pd must be high from before vddd rises until both supplies are in range, and again after
        either supply is lost (README, Ports).
      - Every whole-circuit bench powers up in that order, vddd first and vdda 0.1 us later with pd
-       high. A run with vdda late by a realistic time that checks ready stays low has not been
-       built yet (pending).
+       high. ``make power-up`` brings vdda 20 us after vddd with both clocks running and checks
+       that ready stays low and that the first flagged sample is right (see the runs log).
+   * - The dummy pulse's pass gate turned off its pMOS first, so its nMOS alone left a charge on the
+       floating dummy gate that depends on the gate-line level. MD conducts through the hold, so
+       the step reaches vh as a pedestal bowed by 354 uV over the input range at typical (HD2 near
+       -69 dBc on vh, 1.1 dB of margin at fast).
+     - blocks a row at fast
+     - dp_b is taken from an inverter on dp, so the nMOS always turns off first. ``pedestal`` holds
+       eleven DC levels and prints the bow and its HD2 equivalent, and ``sfdr`` judges vh apart
+       from vout.
+     - ``pedestal`` at every corner, and rows sfdr_typical and sfdr (SFDR of vh and vout printed
+       apart).
+   * - The op-amp and bias schematics were typed out by a script, with no place for the reason of
+       each size beside the device.
+     - minor
+     - Both are entered in xschem like the other leaf cells. Only the R2 string and its tap tree,
+       a regular structure, are typed by a script, which is committed beside its sheet.
+     - ``make test`` compares a fresh typing of the R2 sheet with the committed one.
+   * - The loop bench's operating point in hold converges only through ngspice's transient
+       fallback, so its phase margin could be taken about a wrong point.
+     - costs margin
+     - The bench prints each operating point and gives no figure unless the op-amp inputs balance
+       within 1 mV and M1's gate sits at the gate line in track and at vss in hold.
+     - ``loop`` at every corner (row gate_loop_pm).
+   * - Drawn blocks multiply the transistors of every whole-circuit run, because Magic writes each
+       finger as a device of its own (the op-amp's 28 become 157), and CI must stay within 150
+       CPU minutes.
+     - blocks CI on two cores
+     - The macro's benches simulate Magic's netlist with the parallel fingers merged into one
+       device each, every capacitor and junction area kept. The wake-up cases stop after four
+       steady-state samples, and no bench starts more ngspice runs than one.
+     - the user CPU time that ``.ci/run`` prints, given in the README.
+   * - The op-amp's input pair has its bulk on its own source node (tail), so it cannot share the
+       vdda well of the other pMOS.
+     - blocks a row
+     - The pair and its dummies sit in an n-well of their own tied to tail.
+     - LVS of the drawn op-amp in its own configuration.
+   * - The logic bench would fail a correct sequencer by comparing the flagged sample with vin,
+       and pass an early ready if the model settles at once.
+     - blocks a row
+     - The flagged sample is compared with the model's own settled sample, the model carries a
+       settling state driven by the enables, and ready's window is checked against counts written
+       apart from the RTL.
+     - None has run yet: the model and the logic bench are not built (pending).
+   * - The model bench would repeat the 25 CPU-minute transistor record after its characterisation.
+     - costs margin
+     - The bench starts the transistor record at once, beside the characterisation and the model.
+     - None has run yet: the model bench is not built (pending).
+   * - In the core's finger row each group of M1 fingers ends on vh beside M2, whose strips are vin
+       and na, and breaking the diffusion leaves M2 the one finger with isolation on both sides.
+     - costs margin
+     - One row on continuous diffusion, D, MD×4, M1×8, X, M2, X, M1×8, MD×4, D, with X and D dummy
+       fingers whose gates are on vss; the schematic carries the dummies that LVS sees.
+     - LVS of the drawn core, and ``ron`` and ``ron_trim`` with the core extracted.
+   * - R2 drawn from equal units with the taps in metal would not match a schematic with one long
+       base resistor.
+     - minor
+     - Schematic and layout are made of one 2 x 0.505 um rppd unit, 26 for the base and 15 steps,
+       so the taps lie at 0.78 + 0.03·code of nominal.
+     - LVS of the drawn R2, and ``ron_trim``, which still picks code 8 (0.80% off 200 ohm at
+       typical).
+   * - With the output at the gate-line level of the fast corner (2.48 V, vin = 1.1 V) the op-amp's
+       gain falls to 78.7 dB on the schematic, under the 80 dB of the plan's budget, because the
+       gain falls with the output level and with temperature.
+     - costs margin
+     - None. The budget is stated at the slow corner, where the schematic gives 84 dB, and the Ron
+       flatness it protects stays near 0.3% at every corner.
+     - the op-amp's own configuration (row opamp_gain at slow), and ``ron`` at every corner.

@@ -1,0 +1,14 @@
+# renders a drawn block to a small PNG with the kit's layer colours
+# klayout -zz -r layout/plot_layout.py -rd gds=build/gds/CELL.gds -rd png=doc/CELL.png
+import os
+
+import pya
+
+view = pya.LayoutView()
+view.load_layout(gds, True)
+view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
+view.max_hier()
+view.zoom_fit()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.save_image(png, 640, 480)
