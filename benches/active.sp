@@ -11,6 +11,8 @@ active: current of both supplies and the bias pin while sampling
 
 .control
 set num_threads=1
+* ngspice cuts trtol to 1 when XSPICE devices are present; the default of 7 runs a quarter faster
+set xtrtol=7
 save i(vdda) i(vddd) ready vddd
 tran 1n 15u 0 1n uic
 meas tran ready_level find v(ready) at=4.9u

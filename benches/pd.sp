@@ -11,6 +11,8 @@ pd: analog-supply current in power-down, clk and clk_seq running
 
 .control
 set num_threads=1
+* ngspice cuts trtol to 1 when XSPICE devices are present; the default of 7 runs a quarter faster
+set xtrtol=7
 save i(vdda)
 tran 1n 10u 0 1n uic
 meas tran charge integ i(vdda) from=5u to=10u

@@ -13,6 +13,8 @@ pd_pulse: pd raised for 200 ns in mid-hold while sampling, then the second wake-
 
 .control
 set num_threads=1
+* ngspice cuts trtol to 1 when XSPICE devices are present; the default of 7 runs a quarter faster
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save clk ready vin vout vddd xdut.bias_en xdut.amp_en xdut.loop_en xdut.force_track xdut.clk_en

@@ -12,6 +12,8 @@ power_up: vdda 20 us after vddd with pd high and both clocks running, then the r
 
 .control
 set num_threads=1
+* ngspice cuts trtol to 1 when XSPICE devices are present; the default of 7 runs a quarter faster
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save clk ready vin vout vdda xdut.en_bias

@@ -11,6 +11,8 @@ sfdr: whole sampler, 64 coherent samples of 484.375 kHz at 1 MS/s
 
 .control
 set num_threads=1
+* ngspice cuts trtol to 1 when XSPICE devices are present; the default of 7 runs a quarter faster
+set xtrtol=7
 save vout vin ready vddd xdut.vg xdut.vh
 tran 0.5n 68.05u 0 1n uic
 * wall time and memory into the log

@@ -12,6 +12,8 @@ vclk clk 0 0
 
 .control
 set num_threads=1
+* ngspice cuts trtol to 1 when XSPICE devices are present; the default of 7 runs a quarter faster
+set xtrtol=7
 save i(vdda) xdut.en_bias xdut.en_amp xdut.loop_on xdut.clk_a xdut.vg
 tran 1n 10u 0 1n uic
 meas tran charge integ i(vdda) from=5u to=10u

@@ -14,6 +14,8 @@ rclk clk_src clk 50
 
 .control
 set num_threads=1
+* ngspice cuts trtol to 1 when XSPICE devices are present; the default of 7 runs a quarter faster
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save clk ready vin vout
