@@ -11,7 +11,8 @@ BENCHES := sfdr pedestal ron ron_trim loop buffer wakeup pd active
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typ
 RUNS := benches/outside_ci.toml
-RECORD := $(PYTHON) benches/record_run.py
+RECORD := $(PYTHON) benches/record_run.py --commit $$(cat build/runs/$@.commit)
+START := mkdir -p build/runs && git describe --always --dirty > build/runs/$@.commit
 CROSSINGS := slow_hot,fast_cold,fast_hot_low,slow_bcs,fast_wcs
 
 .PHONY: all netlists rtl gds merged rules layout-plots test check signoff plot clean $(BENCHES)
@@ -92,6 +93,7 @@ plot: all
 
 # runs outside CI; each appends its result, failures too, to doc/runs.rst
 crossings: all
+	$(START)
 	-signoff sim $(RUNS) ron loop buffer pedestal pd --corner $(CROSSINGS) -j 4 --out build/runs/$@ | tee build/runs/$@.log
 	$(RECORD) build/runs/$@.log --run $@ --check "ron.flatness_pct <= 5" --check "loop.pm_deg >= 55" \
 	  --check "buffer.pm_deg >= 55" --check "pedestal.hd2_db >= 66" --check "pd.idda_na <= 100"
@@ -102,22 +104,27 @@ build/runs/sfdr_reltol.sp: benches/sfdr.sp
 	grep -q "reltol=1e-6" $@
 
 sfdr-reltol: all build/runs/sfdr_reltol.sp
+	$(START)
 	-signoff sim $(RUNS) sfdr sfdr_reltol --corner typ -j 2 --out build/runs/$@ | tee build/runs/$@.log
 	$(RECORD) build/runs/$@.log --run $@ --check "|sfdr.sfdr_db - sfdr_reltol.sfdr_db| < 1"
 
 wakeup-phases: all
+	$(START)
 	-signoff sim $(RUNS) wakeup_phases --corner slow --out build/runs/$@ | tee build/runs/$@.log
 	$(RECORD) build/runs/$@.log --run $@ --check "wakeup_phases.wake_us <= 2"
 
 power-up: all
+	$(START)
 	-signoff sim $(RUNS) power_up --corner typ --out build/runs/$@ | tee build/runs/$@.log
 	$(RECORD) build/runs/$@.log --run $@ --check "power_up.wake_us <= 2"
 
 vddd-off: all
+	$(START)
 	-signoff sim $(RUNS) vddd_off --corner typ --out build/runs/$@ | tee build/runs/$@.log
 	$(RECORD) build/runs/$@.log --run $@ --check "vddd_off.blocks_awake <= 0" --check "vddd_off.idda_na <= 100"
 
 pd-pulse: all
+	$(START)
 	-signoff sim $(RUNS) pd_pulse --corner typ --out build/runs/$@ | tee build/runs/$@.log
 	$(RECORD) build/runs/$@.log --run $@ --check "pd_pulse.pd_pulse_failures <= 0" --check "pd_pulse.wake_us <= 2"
 

@@ -50,6 +50,7 @@ def main(argv=None):
     parser.add_argument("--check", action="append", default=[], help="FIGURE OP LIMIT or |A - B| OP LIMIT")
     parser.add_argument("--out", default="doc/runs.rst")
     parser.add_argument("--date", default=datetime.date.today().isoformat())
+    parser.add_argument("--commit", help="the commit the run started on (default: now)")
     arguments = parser.parse_args(argv)
 
     try:
@@ -57,7 +58,8 @@ def main(argv=None):
     except OSError as error:
         corners = {}
         print(f"record_run: cannot read {arguments.log}: {error}", file=sys.stderr)
-    commit = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True, text=True).stdout.strip()
+    commit = arguments.commit or subprocess.run(["git", "describe", "--always", "--dirty"],
+                                                capture_output=True, text=True).stdout.strip()
     rows = []
     failed = False
     for corner in sorted(corners) or ["none"]:

@@ -57,3 +57,153 @@ in the check, which is the specification's limit where the specification has one
      - typ
      - ``pd_pulse.wake_us <= 2``: 1.589
      - pass
+   * - 2026-12-25
+     - 6096068
+     - crossings
+     - fast_cold
+     - ``ron.flatness_pct <= 5``: 0.283
+     - pass
+   * - 2026-12-25
+     - 6096068
+     - crossings
+     - fast_cold
+     - ``loop.pm_deg >= 55``: 61.97
+     - pass
+   * - 2026-12-25
+     - 6096068
+     - crossings
+     - fast_cold
+     - ``buffer.pm_deg >= 55``: 68.74
+     - pass
+   * - 2026-12-25
+     - 6096068
+     - crossings
+     - fast_cold
+     - ``pedestal.hd2_db >= 66``: 88.45
+     - pass
+   * - 2026-12-25
+     - 6096068
+     - crossings
+     - fast_cold
+     - ``pd.idda_na <= 100``: 17.02
+     - pass
+   * - 2026-12-25
+     - 6096068
+     - crossings
+     - fast_hot_low
+     - ``ron.flatness_pct <= 5``: 0.2935
+     - pass
+   * - 2026-12-25
+     - 6096068
+     - crossings
+     - fast_hot_low
+     - ``loop.pm_deg >= 55``: 79.57
+     - pass
+   * - 2026-12-25
+     - 6096068
+     - crossings
+     - fast_hot_low
+     - ``buffer.pm_deg >= 55``: 72.04
+     - pass
+   * - 2026-12-25
+     - 6096068
+     - crossings
+     - fast_hot_low
+     - ``pedestal.hd2_db >= 66``: 79.75
+     - pass
+   * - 2026-12-25
+     - 6096068
+     - crossings
+     - fast_hot_low
+     - ``pd.idda_na <= 100``: 40.67
+     - pass
+   * - 2026-12-25
+     - 6096068
+     - crossings
+     - fast_wcs
+     - ``ron.flatness_pct <= 5``: 0.3367
+     - pass
+   * - 2026-12-25
+     - 6096068
+     - crossings
+     - fast_wcs
+     - ``loop.pm_deg >= 55``: 79.2
+     - pass
+   * - 2026-12-25
+     - 6096068
+     - crossings
+     - fast_wcs
+     - ``buffer.pm_deg >= 55``: 81.03
+     - pass
+   * - 2026-12-25
+     - 6096068
+     - crossings
+     - fast_wcs
+     - ``pedestal.hd2_db >= 66``: 86.92
+     - pass
+   * - 2026-12-25
+     - 6096068
+     - crossings
+     - fast_wcs
+     - ``pd.idda_na <= 100``: 46.21
+     - pass
+   * - 2026-12-25
+     - 6096068
+     - crossings
+     - slow_bcs
+     - ``ron.flatness_pct <= 5``: 0.2973
+     - pass
+   * - 2026-12-25
+     - 6096068
+     - crossings
+     - slow_bcs
+     - ``loop.pm_deg >= 55``: 62.58
+     - pass
+   * - 2026-12-25
+     - 6096068
+     - crossings
+     - slow_bcs
+     - ``buffer.pm_deg >= 55``: 70.42
+     - pass
+   * - 2026-12-25
+     - 6096068
+     - crossings
+     - slow_bcs
+     - ``pedestal.hd2_db >= 66``: 87.09
+     - pass
+   * - 2026-12-25
+     - 6096068
+     - crossings
+     - slow_bcs
+     - ``pd.idda_na <= 100``: 16.62
+     - pass
+   * - 2026-12-25
+     - 6096068
+     - crossings
+     - slow_hot
+     - ``ron.flatness_pct <= 5``: 0.3062
+     - pass
+   * - 2026-12-25
+     - 6096068
+     - crossings
+     - slow_hot
+     - ``loop.pm_deg >= 55``: 79.1
+     - pass
+   * - 2026-12-25
+     - 6096068
+     - crossings
+     - slow_hot
+     - ``buffer.pm_deg >= 55``: 81.04
+     - pass
+   * - 2026-12-25
+     - 6096068
+     - crossings
+     - slow_hot
+     - ``pedestal.hd2_db >= 66``: 84.12
+     - pass
+   * - 2026-12-25
+     - 6096068
+     - crossings
+     - slow_hot
+     - ``pd.idda_na <= 100``: 21.21
+     - pass
