@@ -207,3 +207,9 @@ in the check, which is the specification's limit where the specification has one
      - slow_hot
      - ``pd.idda_na <= 100``: 21.21
      - pass
+   * - 2026-12-25
+     - c8b4cce-dirty
+     - wakeup-phases
+     - slow
+     - ``wakeup_phases.wake_us <= 2``: 1.719
+     - pass
