@@ -137,6 +137,24 @@ Operating point in hold found only by the transient fallback
    without a figure unless the op-amp inputs balance within 1 mV and M1's gate is at the gate
    line in track and at vss in hold.
 
+Run time
+--------
+
+Extracted blocks nearly doubled the whole-circuit runs
+   With Magic's netlists of the drawn blocks the sfdr run at typical took 37 minutes against 19 on
+   the schematic, because Magic writes every finger as a transistor of its own (the op-amp's 28
+   devices became 157) and the whole CI run would have passed its 150 CPU minutes. The macro's
+   benches now simulate Magic's netlist with the parallel fingers of each device merged into one
+   instance with m, every capacitor and the total junction areas kept. ngspice also cut trtol to
+   1 for the sequencer's XSPICE devices, and the whole-circuit decks set ``xtrtol`` back to 7.
+   The sfdr run at typical then took 20 minutes and read 79.74 dB against 79.65 dB before. The
+   wake-up cases stop after four steady-state samples instead of six.
+
+Comparison in a control line read as a redirect
+   The first vddd-off and pd-pulse decks counted their failed checks with ``let n = (a > 0.3)``,
+   which ngspice reads as an output redirect, so the figure was empty and the run recorded a
+   failure. The decks use ``gt`` and ``lt``.
+
 Layout
 ------
 

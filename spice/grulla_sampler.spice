@@ -43,7 +43,7 @@ xr2 nb vin tap t0 t0_b t1 t1_b t2 t2_b t3 t3_b vdda vss grulla_r2
 xhold vh vss grulla_hold
 xbuffer vh vout vout ib_buf en_amp en_amp_b vdda vss grulla_buffer
 
-* estimated wire loads
+* estimated wire loads of the nets between blocks; the drawn core, op-amp and R2 bring their own
 xw_vin vin vss cparasitic c=40f
 xw_vg vg vss cparasitic c=25f
 xw_na na vss cparasitic c=8f

@@ -27,63 +27,72 @@ the power-down sequencer, the clock gate and the input side of the level shifter
 
 ## Results
 
-Every figure below is of the schematic: the xschem netlists of the leaf cells with the estimated
-wire loads of the top level, the sequencer in Icarus through d_cosim, and kit standard cells and
-level shifters between them. No block is drawn yet, so none is extracted. The figures come from
-the CI run (`.ci/run`) on a clean clone of commit 2ba126f on 2026-12-25. The corners are
-typical (tt, 3.3 V, 25 C), slow (ss, 3.0 V, -40 C) and fast (ff, 3.6 V, 125 C), with vddd at 1.2,
-1.08 and 1.32 V.
+The op-amp, the core (replica, switch, dummy and their gate switches) and R2 are drawn by KLayout
+scripts and simulated extracted in every bench of the macro: Magic's capacitance extraction of
+each, with the parallel fingers of a device merged into one instance (`layout/merge_parallel.py`),
+every capacitor and junction area kept. The bias cell, hold capacitor, buffer, clock generator and
+level shifters are schematics with the estimated wire loads of the top level, the sequencer runs
+in Icarus through d_cosim, and kit standard cells sit between them. The figures come from a run of
+`.ci/run` on a clean clone of commit {commit} on 2026-12-25, with an empty HOME. The corners are typical (tt, 3.3 V, 25 C), slow (ss, 3.0 V, -40 C,
+worst-case passives) and fast (ff, 3.6 V, 125 C, best-case passives), with vddd at 1.2, 1.08 and
+1.32 V.
 
-| Row | Limit | Typical | Slow | Fast |
-|---|---|---|---|---|
-| SFDR at vout, 484.375 kHz, 1.0 Vpp, 1 MS/s | at least 66 dB | 68.8 dB | 74.7 dB | 67.1 dB |
-| SFDR, stretch goal | at least 80 dB | 68.8 dB, not met | | |
-| Ron flatness, 0.1 to 1.1 V | within 5% | 0.29% | 0.34% | 0.31% |
-| Ron flatness, 10 mismatch samples, worst | within 5% | 0.82% | 1.11% | 0.62% |
-| Ron after trim, error from 200 ohm (code 8) | within 5% | 0.28% | | |
-| Ron after trim, 10 mismatch samples, worst | within 5% | 1.07% | | |
-| Gate-loop phase margin, worst of track and hold at 0.1, 0.6 and 1.1 V | at least 55 degrees | 73.8 | 61.5 | 81.8 |
-| Buffer phase margin, worst of 0.1, 0.6 and 1.1 V | at least 55 degrees | 76.0 | 70.2 | 72.2 |
-| Wake-up, pd release to a settled flagged sample | at most 2 us | 1.742 us | 1.754 us | 1.735 us |
-| vdda current in power-down, clocks running | at most 100 nA | | | 42.3 nA |
-| Active current, both supplies and the bias pin | at most 400 uA | 239.6 uA | | |
+{table}
 
-The second harmonic sets the SFDR at every corner. HD3 lies 82.2, 84.4 and 99.0 dB below the
-carrier at typical, slow and fast. Each sfdr run writes its wall time to its log: 18 to 19 minutes
-a corner in the CI run, where the three corners ran side by side with the other benches. The
-sign-off notes that the operating point of the loop bench converged only through ngspice's
-transient fallback. The real-number model, the sequencer's logic bench, reset test and flow, and
-the drawn op-amp, core and R2 are not built yet, and their rows stand in `signoff/pending`. The CI
-run therefore ended with SIGNOFF OPEN, with 11 of the 17 rows met and six not measured, so the
-macro is not signed off.
+{after_table}
 
 ![Two periods of the sfdr bench at typical](doc/sfdr_transient.png)
 
 The plot shows the input, the gate line, the hold node and the output over two sample periods of
-the sfdr bench at typical. It is made by `make plot` (`benches/plot_sfdr.py`), and the committed
-picture comes from a `signoff sim` run of the same decks at typical. The gate line follows the input while clk is high and through the hold as well,
-because the replica keeps tracking, while the hold node and the output stay flat.
+the sfdr bench at typical, from the same run. It is made by `make plot` (`benches/plot_sfdr.py`).
+The gate line follows the input while clk is high and through the hold as well, because the
+replica keeps tracking, while the hold node and the output stay flat.
+
+## Layout
+
+| Block | Drawn as | Own row (its configuration) |
+|---|---|---|
+| grulla_core | one row of 1.9/0.45 um fingers on continuous diffusion, D, MD×4, M1×8, X, M2, X, M1×8, MD×4, D, with D and X on vss; substrate ring; 0.85 pF gate-line cap beside the row | M1's Ron through the track pass with the gate line at 2.0 V, 100 to 172 ohm |
+| grulla_opamp | input pair as a common-centroid quad with dummies in an n-well tied to tail; fold sinks and top mirror interdigitated with end dummies; nMOS in a substrate ring | DC gain into the gate-line load at 1.1 V common mode, at least 80 dB at slow |
+| grulla_r2 | 43 equal 2 x 0.505 um rppd units in one row (41 and a dummy at each end), taps in metal; tap tree beside it | R2 at code 8, 3000 to 3830 ohm |
+
+Each block has zero DRC errors in the kit's KLayout deck and an LVS match in its own
+configuration, and `make rules` measures the latch-up tie distance (LU.b) and the spacing beside
+wide lines on each GDS with the project's own script. The pictures are made by `make
+layout-plots`.
+
+![grulla_core](doc/layout_grulla_core.png)
+![grulla_opamp](doc/layout_grulla_opamp.png)
+![grulla_r2](doc/layout_grulla_r2.png)
 
 ## Running it
 
-The project needs ngspice 45 with the d_cosim Icarus interface, Icarus Verilog, xschem, the IHP
-SG13G2 PDK under `PDK_ROOT`, Python 3 with the packages of `requirements.txt`, and the sign-off
-command `signoff`, which judges every figure against the specification. Only a last line of
-`SIGNOFF PASS` from `signoff` means signed off; `SIGNOFF OPEN` means that every failing item is on
-the list of open items in `signoff/pending`.
+The project needs ngspice 45 with the d_cosim Icarus interface, Icarus Verilog, xschem, KLayout,
+Magic and Netgen, the IHP SG13G2 PDK under `PDK_ROOT`, Python 3 with the packages of
+`requirements.txt`, and the sign-off command `signoff`, which judges every figure against the
+specification. Only a last line of `SIGNOFF PASS` from `signoff` means signed off; `SIGNOFF OPEN`
+means that every failing item is on the list of open items in `signoff/pending`.
 
 Set up a Python environment and run the whole-circuit SFDR bench at the typical corner, which
-prints sfdr_db, hd2_db and hd3_db:
+prints the SFDR, HD2 and HD3 of vout and of the hold node vh:
 
     python3 -m venv .venv && .venv/bin/pip install -r requirements.txt && PATH="$PWD/.venv/bin:$PATH" make sfdr CORNER=typ
 
-Build everything, run the tests and run the sign-off whole. `.ci/run` installs what it needs and
-then calls this command, which took 19 minutes on 8 cores in the CI run above:
+Build everything, run the tests and the rule checks, and run the sign-off whole on every
+configuration in `signoff/`. `.ci/run` installs what it needs, calls this command and prints its
+own user CPU time at the end:
 
     make check
 
-`make BENCH CORNER=typ|slow|fast` runs any one bench (sfdr, ron, ron_trim, loop, buffer, wakeup,
-pd, active) at one corner.
+`make BENCH CORNER=typ|slow|fast` runs any one bench (sfdr, pedestal, ron, ron_trim, loop, buffer,
+wakeup, pd, active) at one corner.
+
+The runs that CI cannot afford are make targets, each of which appends its result, failures too,
+to `doc/runs.rst`: `crossings` (ron, loop, buffer, pedestal and pd at slow and 125 C, fast and
+-40 C, fast and 125 C at 3.0 V and 1.08 V, and each process with the opposite passives),
+`sfdr-reltol` (sfdr at typical at reltol 1e-6 beside 1e-5), `wakeup-phases` (all 16 clk_seq phases
+at slow), `power-up` (vdda 20 us after vddd), `vddd-off` and `pd-pulse` (pd raised for 200 ns in
+mid-hold). Their corners and benches are in `benches/outside_ci.toml`.
 
 ## Benches
 
@@ -93,7 +102,16 @@ from zero supplies in the order of the power-up rule below: vddd rises first, vd
 and pd stays high until both are up. The decks skip the operating point and set `rshunt` to
 1e12 ohm, which adds less than 2 nA. clk comes from a 1 MHz sine squared by a kit buffer, except
 in wakeup, which uses a pulse source to place a clk fall within 0.2 ns of a clk_seq edge. The sfdr
-bench runs at reltol 1e-5 and stops clk_seq once ready is high.
+bench runs at reltol 1e-5 and stops clk_seq once ready is high. The whole-circuit decks set
+ngspice's `xtrtol` to 7, because ngspice otherwise cuts trtol to 1 for the sequencer's XSPICE
+devices.
+
+The pedestal bench holds eleven DC levels from 0.1 to 1.1 V, one hold each, on the gate loop,
+core, R2, hold capacitor and clock generator, and prints the held error's bow after a straight-line
+fit (`curvature_uv`) and the HD2 that its quadratic term gives for 1.0 Vpp (`hd2_db`). The project
+holds that HD2 equivalent at 72 dB or more at every corner (row pedestal_hd2). The loop bench
+prints each operating point before its AC runs and gives no figure unless it is the track or hold
+state meant.
 
 ## Ports
 
@@ -126,10 +144,11 @@ clk_seq cycle after the count's end, and the sample of that fall is the first va
 
 | Folder | Content |
 |---|---|
-| `xschem/` | leaf cells; `grulla_r2.sch`, `grulla_bias.sch` and `grulla_opamp.sch` are typed out by the scripts beside them |
+| `xschem/` | leaf cells; `grulla_r2.sch` is typed out by `grulla_r2.py` beside it, the others are entered by hand |
 | `spice/` | the hand-written top level with its estimated wire loads |
 | `rtl/` | the sequencer and its d_cosim wrapper |
-| `benches/` | ngspice decks and the Python that reads their output |
-| `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `tests/` | tests of the measurement scripts |
-| `doc/` | design review, failures met on the way, plots |
+| `layout/` | the KLayout scripts of the drawn blocks, the rule checks, the finger merge and the layout pictures |
+| `benches/` | ngspice decks, the Python that reads their output, and the configuration of the runs outside CI |
+| `signoff/` | the sign-off configurations (the macro and each drawn block), the locked limits and the open items |
+| `tests/` | tests of the project's scripts, the rule-check cases' generator in `tests/cases/` and the planted faults in `tests/faults/` |
+| `doc/` | design review, failures met on the way, the log of the runs outside CI, plots |
