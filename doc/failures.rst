@@ -152,8 +152,9 @@ Extracted blocks nearly doubled the whole-circuit runs
 
 Comparison in a control line read as a redirect
    The first vddd-off and pd-pulse decks counted their failed checks with ``let n = (a > 0.3)``,
-   which ngspice reads as an output redirect, so the figure was empty and the run recorded a
-   failure. The decks use ``gt`` and ``lt``.
+   which ngspice reads as an output redirect. The first vddd-off run gave no figure and is recorded
+   as a failure, and the first pd-pulse run was stopped before its end. The decks use ``gt`` and
+   ``lt``.
 
 Layout
 ------
