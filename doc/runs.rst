@@ -213,3 +213,9 @@ in the check, which is the specification's limit where the specification has one
      - slow
      - ``wakeup_phases.wake_us <= 2``: 1.719
      - pass
+   * - 2026-12-25
+     - 5a0dc6e
+     - sfdr-reltol
+     - typ
+     - ``|sfdr.sfdr_db - sfdr_reltol.sfdr_db| < 1``: 0.01
+     - pass

@@ -33,13 +33,48 @@ each, with the parallel fingers of a device merged into one instance (`layout/me
 every capacitor and junction area kept. The bias cell, hold capacitor, buffer, clock generator and
 level shifters are schematics with the estimated wire loads of the top level, the sequencer runs
 in Icarus through d_cosim, and kit standard cells sit between them. The figures come from a run of
-`.ci/run` on a clean clone of commit {commit} on 2026-12-25, with an empty HOME. The corners are typical (tt, 3.3 V, 25 C), slow (ss, 3.0 V, -40 C,
-worst-case passives) and fast (ff, 3.6 V, 125 C, best-case passives), with vddd at 1.2, 1.08 and
-1.32 V.
+`.ci/run` on a clean clone of commit a574f8e on 2026-12-25, with an empty HOME. The corners are
+typical (tt, 3.3 V, 25 C), slow (ss, 3.0 V, -40 C, worst-case passives) and fast (ff, 3.6 V,
+125 C, best-case passives), with vddd at 1.2, 1.08 and 1.32 V.
 
-{table}
+| Row | Limit | Typical | Slow | Fast |
+|---|---|---|---|---|
+| SFDR at vout, 484.375 kHz, 1.0 Vpp, 1 MS/s (extracted core, op-amp, R2) | at least 66 dB | 79.74 dB | 78.89 dB | 76.04 dB |
+| SFDR, stretch goal | at least 80 dB | 79.74 dB, not met | | |
+| Ron flatness, 0.1 to 1.1 V | within 5% | 0.29% | 0.33% | 0.30% |
+| Ron flatness, 10 mismatch samples, worst | within 5% | 0.37% | 0.45% | 0.35% |
+| Ron after trim, error from 200 ohm (code 8) | within 5% | 0.80% | | |
+| Ron after trim, 10 mismatch samples, worst | within 5% | 1.08% | | |
+| Gate-loop phase margin, worst of track and hold at 0.1, 0.6 and 1.1 V | at least 55 degrees | 71.9 | 59.2 | 80.7 |
+| Buffer phase margin, worst of 0.1, 0.6 and 1.1 V | at least 55 degrees | 76.0 | 70.2 | 72.2 |
+| Wake-up, pd release to a settled flagged sample | at most 2 us | 1.881 us | 1.861 us | 1.901 us |
+| vdda current in power-down, clocks running | at most 100 nA | | | 46.2 nA |
+| Active current, both supplies and the bias pin | at most 400 uA | 239.7 uA | | |
+| Pedestal's HD2 equivalent, 1.0 Vpp (the project's own row) | at least 72 dB | 89.2 dB | 94.0 dB | 81.9 dB |
 
-{after_table}
+The second harmonic sets the SFDR at every corner, and it is already on the hold node: the SFDR of
+vh is 79.79, 78.89 and 76.42 dB at typical, slow and fast, and HD3 lies 101.2, 95.2 and 91.3 dB
+below the carrier at vout. The stretch goal misses by 0.26 dB. The first complete circuit read
+68.8, 74.7 and 67.1 dB, limited by a level-dependent pedestal from the dummy pulse's pass gate,
+whose fix is in `doc/failures.rst`.
+
+The wake-up figure is set by the case with a 484 kHz input, where the held output still moves by
+about 0.7 mV during the hold, because the drawn core couples vin to vh through about 2.9 fF of
+wiring and the input keeps moving. The figure counts that drift as unsettled, and it leaves
+0.1 us of margin at fast. The drift is a linear term and costs no SFDR.
+
+The three drawn blocks pass their own configurations (SIGNOFF PASS each, zero DRC errors, LVS
+match) and both planted faults are caught: the layout fault in the core's configuration by LVS,
+and the circuit fault in the bias cell by row ron_trimmed. The sign-off notes that the operating
+points of the ron_trim and loop benches converged through ngspice's transient fallback; the loop
+bench prints and checks each of its points. The real-number model, the sequencer's logic bench,
+reset test and flow are not built yet, and their rows stand in `signoff/pending`, so the run ended
+with SIGNOFF OPEN for the macro, 12 of its 18 binding rows met, six not measured and the stretch
+row printed as missed. The macro is not signed off.
+
+The run took 21 minutes on 8 cores and 113.6 minutes of user CPU time, as `.ci/run` printed; each
+sfdr corner took 20 minutes of one core. The commits after a574f8e change only documents, the
+transient plot and a comment in the top-level netlist.
 
 ![Two periods of the sfdr bench at typical](doc/sfdr_transient.png)
 
