@@ -214,7 +214,7 @@ in the check, which is the specification's limit where the specification has one
      - ``wakeup_phases.wake_us <= 2``: 1.719
      - pass
    * - 2026-12-25
-     - 5a0dc6e
+     - fe14a3d
      - sfdr-reltol
      - typ
      - ``|sfdr.sfdr_db - sfdr_reltol.sfdr_db| < 1``: 0.01
