@@ -159,6 +159,14 @@ Comparison in a control line read as a redirect
 Layout
 ------
 
+Input feedthrough in hold with the core drawn
+   With the core extracted, the wake-up case with a 484 kHz input grew from 1.74 to 1.88 us at
+   typical and 1.90 us at fast, against 2 us. The held output now drifts by about 0.7 mV while the
+   input moves 0.5 V in the hold, through about 2.9 fF of wiring between vin and vh in the finger
+   row, and the wake-up measure counts that drift as unsettled. The drift is linear in the input
+   and the SFDR rows did not move, so the core was not redrawn, and the wake-up row keeps 0.1 us of
+   margin at fast.
+
 Thick-oxide spacing at the core's switch row
    Each gate switch had its own ThickGateOx box, 0.6 um from the next against the 0.86 um rule
    (TGO.e), and one came within 0.27 um of the well tie (TGO.b). One ThickGateOx box now covers
