@@ -62,7 +62,7 @@ now covers it, or says that none has run yet.
      - A clk fall counts only when it comes more than one clk_seq cycle after the count's end.
        ``wakeup`` puts a clk fall 0.2 ns either side of the clk_seq edge that opens ready's window,
        at 0.1 and 1.1 V and with a 484 kHz input.
-     - ``wakeup`` (row wakeup), and ``make wakeup-phases`` over all 16 phases at slow (see the runs
+     - ``wakeup`` (row wakeup), and ``make wakeup-phases`` over all 16 phases at slow with 1.1 V in (see the runs
        log).
    * - With vddd off the enable shifters are undefined, and with vdda off vin back-powers vdda
        through R2 and the current source.

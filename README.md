@@ -125,8 +125,8 @@ wakeup, pd, active) at one corner.
 The runs that CI cannot afford are make targets, each of which appends its result, failures too,
 to `doc/runs.rst`: `crossings` (ron, loop, buffer, pedestal and pd at slow and 125 C, fast and
 -40 C, fast and 125 C at 3.0 V and 1.08 V, and each process with the opposite passives),
-`sfdr-reltol` (sfdr at typical at reltol 1e-6 beside 1e-5), `wakeup-phases` (all 16 clk_seq phases
-at slow), `power-up` (vdda 20 us after vddd), `vddd-off` and `pd-pulse` (pd raised for 200 ns in
+`sfdr-reltol` (sfdr at typical at reltol 1e-6 beside 1e-5), `wakeup-phases` (all 16 clk_seq phases,
+1.1 V input, at slow), `power-up` (vdda 20 us after vddd), `vddd-off` and `pd-pulse` (pd raised for 200 ns in
 mid-hold). Their corners and benches are in `benches/outside_ci.toml`.
 
 ## Benches
