@@ -7,7 +7,7 @@ LAYOUTS := grulla_core grulla_opamp grulla_r2
 GDS := $(LAYOUTS:%=build/gds/%.gds)
 MERGED := $(LAYOUTS:%=build/merged/%.spice)
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
-BENCHES := sfdr pedestal ron ron_trim loop buffer wakeup pd active
+BENCHES := sfdr pedestal ron ron_trim loop buffer wakeup pd active model logic flow
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typ
 RUNS := benches/outside_ci.toml
@@ -16,7 +16,7 @@ START := mkdir -p build/runs && git describe --always --dirty > build/runs/$@.co
 CROSSINGS := slow_hot,fast_cold,fast_hot_low,slow_bcs,fast_wcs
 
 .PHONY: all netlists rtl gds merged rules layout-plots test check signoff plot clean $(BENCHES)
-.PHONY: crossings sfdr-reltol wakeup-phases power-up vddd-off pd-pulse
+.PHONY: crossings sfdr-reltol wakeup-phases power-up vddd-off pd-pulse noise datasheet-plots
 
 all: netlists rtl gds merged
 
@@ -127,6 +127,17 @@ pd-pulse: all
 	$(START)
 	-signoff sim $(RUNS) pd_pulse --corner typ --out build/runs/$@ | tee build/runs/$@.log
 	$(RECORD) build/runs/$@.log --run $@ --check "pd_pulse.pd_pulse_failures <= 0" --check "pd_pulse.wake_us <= 2"
+
+# the sampled-output noise is an estimate from .noise, and gates nothing
+noise: all
+	$(START)
+	-signoff sim $(RUNS) noise --corner typ,slow,fast -j 3 --out build/runs/$@ | tee build/runs/$@.log
+	$(RECORD) build/runs/$@.log --run $@
+
+# the datasheet's curves from the run folders of one whole signoff run
+RUN ?= build/signoff/grulla
+datasheet-plots:
+	$(PYTHON) benches/plot_datasheet.py $(RUN) doc
 
 clean:
 	rm -rf build

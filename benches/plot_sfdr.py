@@ -29,7 +29,7 @@ def main(run_folder, picture):
         axis.axvline(1e6 * edge, color="0.85", linewidth=0.6, zorder=0)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("voltage (V)")
-    axis.set_title("sfdr bench, typical corner, schematic: track then hold")
+    axis.set_title("sfdr bench, typical corner, extracted core, op-amp and R2")
     axis.legend(loc="center right", fontsize=8)
     figure.tight_layout()
     figure.savefig(picture)

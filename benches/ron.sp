@@ -19,6 +19,9 @@ vdpd dpd 0 {vdd}
 set num_threads=1
 dc vsrc 0.1 1.1 0.025
 let ron = (v(vh) - v(vin))/10u
+set wr_singlescale
+set wr_vecnames
+wrdata ron.txt ron
 let ron_mean = mean(ron)
 let flatness = 100*vecmax(abs(ron/ron_mean - 1))
 let ron_low = ron[0]
