@@ -11,8 +11,8 @@ BENCHES := sfdr pedestal ron ron_trim loop buffer wakeup pd active model logic f
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typ
 RUNS := benches/outside_ci.toml
-RECORD := $(PYTHON) benches/record_run.py --commit $$(cat build/runs/$@.commit)
-START := mkdir -p build/runs && git describe --always --dirty > build/runs/$@.commit
+RECORD = $(PYTHON) benches/record_run.py --commit $$(cat build/runs/$@.commit)
+START = mkdir -p build/runs && git describe --always --dirty > build/runs/$@.commit
 CROSSINGS := slow_hot,fast_cold,fast_hot_low,slow_bcs,fast_wcs
 
 .PHONY: all netlists rtl gds merged rules layout-plots test check signoff plot clean $(BENCHES)
@@ -132,7 +132,8 @@ pd-pulse: all
 noise: all
 	$(START)
 	-signoff sim $(RUNS) noise --corner typ,slow,fast -j 3 --out build/runs/$@ | tee build/runs/$@.log
-	$(RECORD) build/runs/$@.log --run $@
+	$(RECORD) build/runs/$@.log --run $@ --figure noise.vh_noise_uv --figure noise.buffer_noise_uv \
+	  --figure noise.noise_uv --figure noise.snr_db
 
 # the datasheet's curves from the run folders of one whole signoff run
 RUN ?= build/signoff/grulla

@@ -48,6 +48,7 @@ def main(argv=None):
     parser.add_argument("log", help="output of signoff sim")
     parser.add_argument("--run", required=True, help="the make target's name")
     parser.add_argument("--check", action="append", default=[], help="FIGURE OP LIMIT or |A - B| OP LIMIT")
+    parser.add_argument("--figure", action="append", default=[], help="BENCH.NAME recorded with no limit")
     parser.add_argument("--out", default="doc/runs.rst")
     parser.add_argument("--date", default=datetime.date.today().isoformat())
     parser.add_argument("--commit", help="the commit the run started on (default: now)")
@@ -70,6 +71,12 @@ def main(argv=None):
             shown = "none" if value is None else f"{value:.4g}"
             rows.append(f"   * - {arguments.date}\n     - {commit}\n     - {arguments.run}\n     - {corner}\n"
                         f"     - ``{check.strip()}``: {shown}\n     - {verdict}\n")
+        for name in arguments.figure:
+            failed |= name not in figures
+            shown = f"{figures[name]:.4g}" if name in figures else "none"
+            verdict = "no limit" if name in figures else "fail, no figure"
+            rows.append(f"   * - {arguments.date}\n     - {commit}\n     - {arguments.run}\n     - {corner}\n"
+                        f"     - ``{name}``: {shown}\n     - {verdict}\n")
     with open(arguments.out, "a") as runs:
         runs.writelines(rows)
     sys.stdout.writelines(rows)

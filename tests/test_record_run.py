@@ -71,3 +71,16 @@ def test_empty_or_missing_log_fails(tmp_path):
 def test_garbled_check_is_refused(tmp_path):
     with pytest.raises(SystemExit):
         record(tmp_path, ["loop.pm_deg about 55"])
+
+
+def test_figure_without_limit(tmp_path):
+    status, text = record(tmp_path, [], log=LOG)
+    assert text == ""
+    (tmp_path / "sim.log").write_text(LOG)
+    out = tmp_path / "figures.rst"
+    argv = [str(tmp_path / "sim.log"), "--run", "test", "--out", str(out), "--date", "2026-01-01",
+            "--figure", "ron.flatness_pct"]
+    assert record_run.main(argv) == 1
+    text = out.read_text()
+    assert "``ron.flatness_pct``: 0.41\n     - no limit" in text
+    assert "``ron.flatness_pct``: none\n     - fail, no figure" in text
