@@ -219,3 +219,75 @@ in the check, which is the specification's limit where the specification has one
      - typ
      - ``|sfdr.sfdr_db - sfdr_reltol.sfdr_db| < 1``: 0.01
      - pass
+   * - 2026-12-25
+     - 28bf895
+     - noise
+     - fast
+     - ``noise.vh_noise_uv``: 53.8
+     - no limit
+   * - 2026-12-25
+     - 28bf895
+     - noise
+     - fast
+     - ``noise.buffer_noise_uv``: 356.1
+     - no limit
+   * - 2026-12-25
+     - 28bf895
+     - noise
+     - fast
+     - ``noise.noise_uv``: 360.1
+     - no limit
+   * - 2026-12-25
+     - 28bf895
+     - noise
+     - fast
+     - ``noise.snr_db``: 59.84
+     - no limit
+   * - 2026-12-25
+     - 28bf895
+     - noise
+     - slow
+     - ``noise.vh_noise_uv``: 37.4
+     - no limit
+   * - 2026-12-25
+     - 28bf895
+     - noise
+     - slow
+     - ``noise.buffer_noise_uv``: 312.8
+     - no limit
+   * - 2026-12-25
+     - 28bf895
+     - noise
+     - slow
+     - ``noise.noise_uv``: 315.1
+     - no limit
+   * - 2026-12-25
+     - 28bf895
+     - noise
+     - slow
+     - ``noise.snr_db``: 61
+     - no limit
+   * - 2026-12-25
+     - 28bf895
+     - noise
+     - typ
+     - ``noise.vh_noise_uv``: 44.28
+     - no limit
+   * - 2026-12-25
+     - 28bf895
+     - noise
+     - typ
+     - ``noise.buffer_noise_uv``: 328.1
+     - no limit
+   * - 2026-12-25
+     - 28bf895
+     - noise
+     - typ
+     - ``noise.noise_uv``: 331.1
+     - no limit
+   * - 2026-12-25
+     - 28bf895
+     - noise
+     - typ
+     - ``noise.snr_db``: 60.57
+     - no limit
