@@ -194,3 +194,21 @@ Implant slivers between resistor units
    between the units, which gave 212 pSD.b and EXTB.b errors. One pSD box and one EXTBlock box now
    cover the whole row, and one pSD box runs along each side of the substrate ring, whose corner
    strips had left pSD 0.24 um apart.
+
+Sequencer flow
+--------------
+
+Core origin off the row grid
+   A core whose lower edge sat at y = 17.64 um was moved by the floorplan to 18.90 um (IFP-0028),
+   because the core origin must lie on the 3.78 um row height. The core area is now given on
+   multiples of 3.78 um in y and 0.48 um in x.
+
+Tool files outside the run folder
+   Yosys and Qt wrote a Liberty cache and a runtime folder in /tmp and a history file in HOME. The
+   flow bench now sets HOME, TMPDIR and XDG_RUNTIME_DIR inside its run folder.
+
+No slack for each corner
+   With two Liberty corners the stock reports and metrics give only the worst slack over both, and
+   only for setup in the report. A hook after the final report (`flow/corner_slack.tcl`) writes the
+   setup and hold slack of each corner, and the bench checks their minimum against the stock
+   metrics.
