@@ -1,8 +1,13 @@
 """Fits of the real-number model's terms to the characterisation runs."""
 
 import math
+import os
+import sys
 
 import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import run_files  # noqa: E402
 
 CENTER = 0.6
 SIGNIFICANCE = 3.0
@@ -24,26 +29,10 @@ class FitError(Exception):
 def read_table(path, columns):
     """ngspice wrdata output with single scale and vector names: the scale, then the named columns."""
     try:
-        with open(path) as table:
-            lines = [line.split() for line in table if line.strip()]
-    except OSError as error:
-        raise FitError(f"cannot read {path}: {error}") from None
-    if len(lines) < 3:
-        raise FitError(f"{path}: no data")
-    header = [name.lower() for name in lines[0]]
-    if header[1:] != columns or header[0] not in ("time", "v-sweep"):
-        raise FitError(f"{path}: unexpected columns {lines[0]}")
-    try:
-        data = np.array([[float(field) for field in line] for line in lines[1:]])
-    except ValueError:
-        raise FitError(f"{path}: a value is not a number") from None
-    if data.ndim != 2 or data.shape[1] != len(header) or not np.all(np.isfinite(data)):
-        raise FitError(f"{path}: garbled rows")
-    if np.any(np.diff(data[:, 0]) < 0):
-        raise FitError(f"{path}: the scale runs backwards")
-    # ngspice can write a breakpoint twice; keep the later point
-    data = data[np.append(np.diff(data[:, 0]) > 0, True)]
-    return data[:, 0], {name: data[:, k + 1] for k, name in enumerate(columns)}
+        scale, data = run_files.read_wrdata(path, columns, scales=("time", "v-sweep"))
+    except run_files.TableError as error:
+        raise FitError(str(error)) from None
+    return scale, {name: data[:, k] for k, name in enumerate(columns)}
 
 
 def fit_terms(terms, values, kept=()):

@@ -8,6 +8,9 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import run_files  # noqa: E402
+
 
 class RecordError(Exception):
     pass
@@ -16,27 +19,9 @@ class RecordError(Exception):
 def read_table(path, columns):
     """Reads ngspice wrdata output (single scale, vector names): time and the named columns."""
     try:
-        with open(path) as table:
-            lines = [line.split() for line in table if line.strip()]
-    except OSError as error:
-        raise RecordError(f"cannot read {path}: {error}") from None
-    if len(lines) < 3:
-        raise RecordError(f"{path}: no data")
-    header = [name.lower() for name in lines[0]]
-    if header != ["time"] + columns:
-        raise RecordError(f"{path}: unexpected columns {lines[0]}")
-    try:
-        data = np.array([[float(field) for field in line] for line in lines[1:]])
-    except ValueError:
-        raise RecordError(f"{path}: a value is not a number") from None
-    if data.ndim != 2 or data.shape[1] != len(header) or not np.all(np.isfinite(data)):
-        raise RecordError(f"{path}: garbled rows")
-    times = data[:, 0]
-    steps = np.diff(times)
-    if np.any(steps < 0):
-        raise RecordError(f"{path}: time runs backwards")
-    keep = np.append(steps > 0, True)
-    return times[keep], data[keep, 1:]
+        return run_files.read_wrdata(path, columns)
+    except run_files.TableError as error:
+        raise RecordError(str(error)) from None
 
 
 def held_errors(times, vin, vh, first, period, count):
