@@ -135,11 +135,13 @@ now covers it, or says that none has run yet.
      - The flagged sample is compared with the model's own settled sample, the model carries a
        settling state driven by the enables, and ready's window is checked against counts written
        apart from the RTL.
-     - None has run yet: the model and the logic bench are not built (pending).
+     - ``logic`` (row logic_bench): the flagged sample is compared with a second model instance
+       woken long before, and the window with the bench's own counts. The planted hold guard of
+       one cycle is caught by it (a [[fault]] of the macro's configuration).
    * - The model bench would repeat the 25 CPU-minute transistor record after its characterisation.
      - costs margin
      - The bench starts the transistor record at once, beside the characterisation and the model.
-     - None has run yet: the model bench is not built (pending).
+     - ``model`` at typical (row model_agreement) and the user CPU time that ``.ci/run`` prints.
    * - In the core's finger row each group of M1 fingers ends on vh beside M2, whose strips are vin
        and na, and breaking the diffusion leaves M2 the one finger with isolation on both sides.
      - costs margin

@@ -212,3 +212,21 @@ No slack for each corner
    only for setup in the report. A hook after the final report (`flow/corner_slack.tcl`) writes the
    setup and hold slack of each corner, and the bench checks their minimum against the stock
    metrics.
+
+Real-number model
+-----------------
+
+Model SFDR 3.6 dB above the transistors
+   With the pedestal and the slope term alone the model read 83.4 dB at typical against 79.74 dB
+   on the transistors. Ramps of both slopes at 1.52 V/us showed a pedestal that is even in the
+   slope, -53 uV at typical, whose second harmonic adds in phase with the pedestal's own. A term
+   q(vin)·(dvin/dt)² fitted from the even part of the ramp errors brought the model to 79.53 dB.
+
+Gate-line tail at the fast corner
+   At 125 C the gate line's last millivolts settle with a time constant near 55 ns, so it was
+   still moving by 0.46 mV in the last 20 ns of the wake deck's forced track, and the fit refused
+   the run. The wake deck now stays in track until 1.2 us after bias_en.
+
+Long records too slow in Icarus
+   A 10 ns internal step made each 4096-sample record take 15 s. A 50 ns step, static functions
+   and a flag that skips the wake-up states once they have settled brought it under 3 s a record.
