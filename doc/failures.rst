@@ -230,3 +230,8 @@ Gate-line tail at the fast corner
 Long records too slow in Icarus
    A 10 ns internal step made each 4096-sample record take 15 s. A 50 ns step, static functions
    and a flag that skips the wake-up states once they have settled brought it under 3 s a record.
+
+Synthesis hang under CI
+   The first CI run of the flow stopped in synthesis for good: yosys reuses one yosys-abc process
+   over a pipe and waits for its readline prompt, which never arrives when TERM is unset or dumb.
+   The flow bench now runs the flow with TERM set to xterm.

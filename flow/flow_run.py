@@ -131,6 +131,10 @@ def run_flow(folder):
         environment[name] = os.path.join(work, sub)
         os.makedirs(environment[name], mode=0o700)
 
+    # yosys reuses one yosys-abc over a pipe and waits for its readline prompt, which never comes
+    # without a full terminal type, so synthesis hangs with TERM unset or dumb (as under CI)
+    environment["TERM"] = "xterm"
+
     command = ["make", "-C", flow_home, f"DESIGN_CONFIG={os.path.join(FLOW_FOLDER, 'config.mk')}",
                f"WORK_HOME={work}", "NUM_CORES=1"]
     with open(os.path.join(folder, "flow.log"), "w") as log:
