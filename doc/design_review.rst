@@ -2,8 +2,8 @@ Design review
 =============
 
 The plan was reviewed against the specification before design work started, and a second review of
-the plan followed. Every case below was worked by hand; the last column names the bench or run that
-now covers it, or says that none has run yet.
+the plan followed. Every case below was worked by hand except the last, which the noise estimate's
+run found. The last column names the bench or run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -162,3 +162,10 @@ now covers it, or says that none has run yet.
      - None. The budget is stated at the slow corner, where the schematic gives 84 dB, and the Ron
        flatness it protects stays near 0.3% at every corner.
      - the op-amp's own configuration (row opamp_gain at slow), and ``ron`` at every corner.
+   * - The held sample's noise, estimated from ``.noise``, is 331 uV rms at typical (SNR 60.6 dB for
+       1.0 Vpp), set by the buffer's white floor near 45 nV/√Hz, not by kT/C (44 uV rms). That is
+       about a third of an LSB rms, close to the converter's own quantisation noise.
+     - costs margin
+     - None yet. The specification holds no noise row. A quieter buffer needs more current or a
+       narrower bandwidth, and the hold's settling budget limits the second.
+     - ``make noise`` (see the runs log); the datasheet gives the estimate at each corner.

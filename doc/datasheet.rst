@@ -1,0 +1,480 @@
+grulla-sampler datasheet
+========================
+
+grulla-sampler is a track-and-hold hard macro for a 10-bit SAR converter on IHP SG13G2. It samples a
+0.1 to 1.1 V single-ended input at 1 MS/s onto a 2 pF hold capacitor and drives the converter's
+2 pF DAC through a unity-gain buffer. The sampling switch is a thick-oxide nMOS whose gate is driven
+by an op-amp loop around a replica transistor, so that its overdrive, on-resistance and channel
+charge stay flat over the input range and the threshold spread. A four-bit static trim code sets
+the replica's reference resistor, and a power-down sequencer in the core supply times the wake-up
+and raises ready once samples are valid.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - vdda
+     - supply
+     - 3.0 to 3.6 V
+     - analog supply
+   * - vddd
+     - supply
+     - 1.08 to 1.32 V
+     - core supply of the sequencer, clock gate and level-shifter inputs
+   * - vss
+     - ground
+     - 0 V
+     - common ground
+   * - vin
+     - input
+     - 0.1 to 1.1 V
+     - analog input; sinks 25 uA of DC current while active
+   * - vout
+     - output
+     - 0.1 to 1.1 V
+     - held sample into the SAR DAC
+   * - ibias
+     - input
+     - near vss + 0.8 V
+     - 10 uA reference current sourced into the pin
+   * - clk
+     - input
+     - vddd
+     - sample clock, 1 MHz, high is track, the fall is the hold edge
+   * - clk_seq
+     - input
+     - vddd
+     - sequencer clock, 16 MHz; it may stop once ready is high
+   * - pd
+     - input
+     - vddd
+     - power-down, active high, asynchronous
+   * - trim[3:0]
+     - input
+     - vddd
+     - R2 tap code, static; code 8 at the typical corner
+   * - ready
+     - output
+     - vddd
+     - high while samples are valid
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - analog supply vdda
+     - 3.0 to 3.6 V
+   * - core supply vddd
+     - 1.08 to 1.32 V
+   * - junction temperature
+     - -40 to 125 C
+   * - input vin
+     - 0.1 to 1.1 V, and never above vdda + 0.3 V
+   * - source impedance of vin
+     - 50 ohm, as simulated
+   * - load on vout
+     - 2 pF
+   * - sample rate
+     - 1 MS/s, clk high for half the period
+
+The corners are typical (tt, 3.3 V and 1.2 V, 25 C), slow (ss, 3.0 V and 1.08 V, -40 C,
+worst-case resistors and capacitors) and fast (ff, 3.6 V and 1.32 V, 125 C, best-case resistors and
+capacitors). The trim code is chosen once at typical and held at every corner.
+
+Power-up and wake-up
+--------------------
+
+pd is the sequencer's only reset. It must be high from before vddd rises until both supplies are in
+range, and it must be raised again before either supply is lost. With vdda absent the input
+back-powers vdda through R2 and its current source, so vin must stay below vdda + 0.3 V.
+
+After pd falls the sequencer enables the bias, then the op-amp and buffer, then the gate loop, and
+holds the switch in track for three clk_seq cycles while the loop settles. ready rises after the
+first clk fall that comes more than one clk_seq cycle after that count, and the sample of that fall
+is the first valid one. A rise of pd drops ready and every enable at once.
+
+Characteristics
+---------------
+
+Every row of the specification and the project's own rows are listed at each corner they are
+judged at, from the CI run of ``.ci/run`` on a clean clone of commit ac84ed4 (2026-12-25), in
+which every configuration ended with SIGNOFF PASS. Min and max are taken over the corners and
+mismatch samples of the row, and a mismatch row gives its worst sample at each corner. The op-amp, the core (replica, switch and dummy) and R2
+are simulated from their extracted layouts, capacitance only, with the parallel fingers of a device
+merged. The bias cell, hold capacitor, buffer, clock generator and level shifters are schematics
+with estimated wire loads. Figures marked model come from the real-number model, whose parameters
+the model bench fits from block simulations at the same corner. The logic rows come from the
+sequencer's RTL in Icarus, and the flow rows from the kit's stock OpenROAD flow on the same RTL.
+
+.. rows begin (written by benches/datasheet_table.py from the CI run on commit ac84ed4)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Min
+     - Typ
+     - Max
+     - Slow
+     - Fast
+     - Unit
+     - Source
+   * - SFDR at the buffer output, typical corner (sfdr_typical)
+     - at least 66
+     - 79.74
+     - 79.74
+     - 79.74
+     - 
+     - 
+     - dB
+     - transistors, core, op-amp and R2 extracted
+   * - SFDR at the buffer output, every corner (sfdr)
+     - at least 66
+     - 76.04
+     - 79.74
+     - 79.74
+     - 78.89
+     - 76.04
+     - dB
+     - transistors, core, op-amp and R2 extracted
+   * - SFDR at the typical corner, stretch (sfdr_stretch)
+     - at least 80 (stretch)
+     - 79.74
+     - 79.74
+     - 79.74
+     - 
+     - 
+     - dB
+     - transistors, core, op-amp and R2 extracted
+   * - Ron deviation from its own mean, 0.1 to 1.1 V input (ron_flatness)
+     - at most 5
+     - 0.2915
+     - 0.2915
+     - 0.334
+     - 0.334
+     - 0.3015
+     - %
+     - transistors, core, op-amp and R2 extracted
+   * - Ron deviation from its own mean, with mismatch, every corner (ron_flatness_mismatch)
+     - at most 5
+     - 0.05325
+     - 0.3732
+     - 0.4495
+     - 0.4495
+     - 0.3482
+     - %
+     - transistors, core, op-amp and R2 extracted
+   * - Ron after trim against 200 ohm, typical corner (ron_trimmed)
+     - at most 5
+     - 0.7964
+     - 0.7964
+     - 0.7964
+     - 
+     - 
+     - %
+     - transistors, core, op-amp and R2 extracted
+   * - Ron after trim against 200 ohm, with mismatch, typical corner (ron_trimmed_mismatch)
+     - at most 5
+     - 0.01961
+     - 1.084
+     - 1.084
+     - 
+     - 
+     - %
+     - transistors, core, op-amp and R2 extracted
+   * - gate-loop phase margin over the input range, track and hold (gate_loop_pm)
+     - at least 55
+     - 59.18
+     - 71.86
+     - 80.68
+     - 59.18
+     - 80.68
+     - deg
+     - transistors, core, op-amp and R2 extracted
+   * - buffer phase margin with the 2 pF load, over the input range (buffer_pm)
+     - at least 55
+     - 70.21
+     - 75.98
+     - 75.98
+     - 70.21
+     - 72.21
+     - deg
+     - transistors, core, op-amp and R2 extracted
+   * - power-down exit to a sample settled within 0.5 LSB (wakeup)
+     - at most 2
+     - 1.861
+     - 1.881
+     - 1.901
+     - 1.861
+     - 1.901
+     - us
+     - transistors, core, op-amp and R2 extracted
+   * - analog-supply current in power-down (pd_current)
+     - at most 100
+     - 46.2
+     - 
+     - 46.2
+     - 
+     - 46.2
+     - nA
+     - transistors, core, op-amp and R2 extracted
+   * - active current of both supplies together (active_current)
+     - at most 400
+     - 239.7
+     - 239.7
+     - 239.7
+     - 
+     - 
+     - uA
+     - transistors, core, op-amp and R2 extracted
+   * - model SFDR against the transistors, same record (model_agreement)
+     - at most 3
+     - 0.21
+     - 0.21
+     - 0.21
+     - 
+     - 
+     - dB
+     - model
+   * - self-checking sequencer bench around the model (logic_bench)
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 
+     - 
+     - 
+     - RTL in Icarus
+   * - outputs unknown after reset, Icarus (logic_reset)
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 
+     - 
+     - 
+     - RTL in Icarus
+   * - routing violations after the stock flow (flow_violations)
+     - at most 0
+     - 0
+     - 0
+     - 0
+     - 
+     - 
+     - 
+     - OpenROAD flow
+   * - worst setup or hold slack, slow Liberty corner, 5% derate (flow_slack_slow)
+     - at least 0
+     - 0.371
+     - 0.371
+     - 0.371
+     - 
+     - 
+     - ns
+     - OpenROAD flow
+   * - worst setup or hold slack, fast Liberty corner, 5% derate (flow_slack_fast)
+     - at least 0
+     - 0.1248
+     - 0.1248
+     - 0.1248
+     - 
+     - 
+     - ns
+     - OpenROAD flow
+   * - HD2 equivalent of the held pedestal's bow over 0.1 to 1.1 V, for 1.0 Vpp (pedestal_hd2)
+     - at least 72
+     - 81.86
+     - 89.21
+     - 94
+     - 94
+     - 81.86
+     - dB
+     - transistors, core, op-amp and R2 extracted
+   * - model SFDR, worst of 4096-sample records at 10, 250 and 490 kHz and 0.2, 0.5 and 1.0 Vpp, typical corner (sfdr_long_typ)
+     - at least 66
+     - 79.41
+     - 79.41
+     - 79.41
+     - 
+     - 
+     - dB
+     - model
+   * - model SFDR, worst of the long records, slow corner (sfdr_long_slow)
+     - at least 66
+     - 78.54
+     - 
+     - 78.54
+     - 78.54
+     - 
+     - dB
+     - model
+   * - model SFDR, worst of the long records, fast corner (sfdr_long_fast)
+     - at least 66
+     - 76.5
+     - 
+     - 76.5
+     - 
+     - 76.5
+     - dB
+     - model
+
+.. rows end
+
+The drawn blocks are judged alone in configurations of their own, with zero DRC errors in the
+kit's deck and an LVS match in the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Typ
+     - Slow
+     - Fast
+     - Unit
+   * - M1's on-resistance through the track pass, gate line at 2.0 V (core_ron)
+     - 100 to 172
+     - 126.9
+     - 104.9
+     - 163.7
+     - ohm
+   * - Op-amp DC gain into the gate-line load at 1.1 V common mode (opamp_gain)
+     - at least 80
+     -
+     - 84.18
+     -
+     - dB
+   * - R2 at code 8 (r2_code8)
+     - 3000 to 3830
+     - 3410
+     - 3683
+     - 3117
+     - ohm
+
+The model's own figures in the same run, beside the transistors' where the run has both:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typ
+     - Slow
+     - Fast
+   * - SFDR on the sfdr bench's 64-sample record, model
+     - 79.53 dB
+     - 78.65 dB
+     - 76.58 dB
+   * - SFDR on the same record, transistors (sfdr bench)
+     - 79.74 dB
+     - 78.89 dB
+     - 76.04 dB
+   * - SFDR, 4096 samples at 490 kHz and 1.0 Vpp, model
+     - 79.41 dB
+     - 78.54 dB
+     - 76.50 dB
+   * - SFDR, 4096 samples at 10 kHz and 1.0 Vpp, model
+     - 89.22 dB
+     - 94.05 dB
+     - 80.93 dB
+   * - Wake-up, model
+     - 1.869 us
+     - 1.825 us
+     - 1.869 us
+   * - Wake-up, transistors (wakeup bench)
+     - 1.881 us
+     - 1.861 us
+     - 1.901 us
+
+Noise
+-----
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise of the
+held sample is an estimate from ``.noise`` (``benches/noise.sp``, ``make noise``). The track-mode
+noise on the hold node, integrated from 1 Hz to 10 GHz, is what the hold edge freezes. The buffer's
+output noise with its input on a held level is added in power, because it is sampled again by the
+DAC at the end of the hold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Estimate
+     - Typical
+     - Slow
+     - Fast
+   * - hold node in track (kT/C and the switch)
+     - 44.3 uV rms
+     - 37.4 uV rms
+     - 53.8 uV rms
+   * - buffer output, input held
+     - 328 uV rms
+     - 313 uV rms
+     - 356 uV rms
+   * - held sample, both together
+     - 331 uV rms
+     - 315 uV rms
+     - 360 uV rms
+   * - SNR for 1.0 Vpp
+     - 60.6 dB
+     - 61.0 dB
+     - 59.8 dB
+
+The figures come from the ``noise`` run on commit 28bf895 (``doc/runs.rst``). The hold node's share
+agrees with kT/C for 2.1 pF (44 uV rms at 25 C). The buffer sets the total with a white floor near
+45 nV/√Hz up to its bandwidth and flicker noise below about 100 kHz. The held sample's noise is about a
+third of an LSB rms (0.98 mV), close to the quantisation noise of the converter, and the
+specification holds no row on it.
+
+Curves
+------
+
+The curves are drawn by ``benches/plot_datasheet.py`` (``make datasheet-plots``) from the run folders
+of the CI run named above the table. The model's sweeps rerun that run's model testbench with the
+parameters it fitted at each corner.
+
+.. image:: spectrum_typ.png
+
+The output spectrum at typical. Left, the transistors' 64-sample record of the sfdr bench at
+484.375 kHz. Right, the model's 4096-sample record at 490.0 kHz, which carries no noise, so only
+its harmonics stand above the floor.
+
+.. image:: sfdr_model.png
+
+SFDR of the model against input frequency at 1.0 Vpp, and against input swing near 490 kHz, at
+the three corners. The second harmonic sets the SFDR everywhere. At low frequency the bow of the
+DC pedestal sets it, smallest at slow and largest at fast as the pedestal bench shows, and toward
+Nyquist the slope terms of the hold edge take over.
+
+.. image:: ron_corners.png
+
+On-resistance of M1 against the input at the three corners with code 8, from the extracted core,
+op-amp and R2. The code is held from typical, so the level moves over the corners with R2's spread
+and with the replica's ratio to M1, which partly cancel, while each curve stays flat within 0.34%.
+
+.. image:: wakeup.png
+
+The wake-up at typical in the case that gives the longest figure: pd falls at 0, the input is a
+484 kHz sine, and the clk fall comes just before ready's window opens, so ready flags the next
+one. The dotted line is the flagged fall and the dashed line the instant from which the held
+output stays within 0.5 LSB.
+
+Layout
+------
+
+The three drawn blocks, pictured by ``make layout-plots``.
+
+.. image:: layout_grulla_core.png
+
+.. image:: layout_grulla_opamp.png
+
+.. image:: layout_grulla_r2.png

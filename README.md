@@ -33,13 +33,14 @@ each, with the parallel fingers of a device merged into one instance (`layout/me
 every capacitor and junction area kept. The bias cell, hold capacitor, buffer, clock generator and
 level shifters are schematics with the estimated wire loads of the top level, the sequencer runs
 in Icarus through d_cosim, and kit standard cells sit between them. The figures come from a run of
-`.ci/run` on a clean clone of commit a574f8e on 2026-12-25, with an empty HOME. The corners are
+`.ci/run` on a clean clone of commit ac84ed4 on 2026-12-25, with an empty HOME. The corners are
 typical (tt, 3.3 V, 25 C), slow (ss, 3.0 V, -40 C, worst-case passives) and fast (ff, 3.6 V,
-125 C, best-case passives), with vddd at 1.2, 1.08 and 1.32 V.
+125 C, best-case passives), with vddd at 1.2, 1.08 and 1.32 V. The datasheet
+(`doc/datasheet.rst`) lists the same rows with their source and its curves.
 
 | Row | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| SFDR at vout, 484.375 kHz, 1.0 Vpp, 1 MS/s (extracted core, op-amp, R2) | at least 66 dB | 79.74 dB | 78.89 dB | 76.04 dB |
+| SFDR at vout, 484.375 kHz, 1.0 Vpp, 1 MS/s (transistors, extracted core, op-amp, R2) | at least 66 dB | 79.74 dB | 78.89 dB | 76.04 dB |
 | SFDR, stretch goal | at least 80 dB | 79.74 dB, not met | | |
 | Ron flatness, 0.1 to 1.1 V | within 5% | 0.29% | 0.33% | 0.30% |
 | Ron flatness, 10 mismatch samples, worst | within 5% | 0.37% | 0.45% | 0.35% |
@@ -50,7 +51,17 @@ typical (tt, 3.3 V, 25 C), slow (ss, 3.0 V, -40 C, worst-case passives) and fast
 | Wake-up, pd release to a settled flagged sample | at most 2 us | 1.881 us | 1.861 us | 1.901 us |
 | vdda current in power-down, clocks running | at most 100 nA | | | 46.2 nA |
 | Active current, both supplies and the bias pin | at most 400 uA | 239.7 uA | | |
+| Model SFDR against the transistors, same 64-sample record | within 3 dB | 0.21 dB | | |
+| Sequencer bench around the model, failed checks (RTL in Icarus) | none | 0 | | |
+| Reset test, outputs unknown after pd (Icarus) | none | 0 | | |
+| Routing violations of the sequencer (OpenROAD flow) | none | 0 | | |
+| Worst setup or hold slack, slow Liberty corner, 5% derate | at least 0 ns | 0.371 ns | | |
+| Worst setup or hold slack, fast Liberty corner, 5% derate | at least 0 ns | 0.125 ns | | |
 | Pedestal's HD2 equivalent, 1.0 Vpp (the project's own row) | at least 72 dB | 89.2 dB | 94.0 dB | 81.9 dB |
+| Model SFDR, worst of nine 4096-sample records (the project's own rows, model) | at least 66 dB | 79.41 dB | 78.54 dB | 76.50 dB |
+
+The logic and flow rows are single runs, printed in the typical column. The flow times the
+sequencer at its own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners in one session.
 
 The second harmonic sets the SFDR at every corner, and it is already on the hold node: the SFDR of
 vh is 79.79, 78.89 and 76.42 dB at typical, slow and fast, and HD3 lies 101.2, 95.2 and 91.3 dB
@@ -58,23 +69,39 @@ below the carrier at vout. The stretch goal misses by 0.26 dB. The first complet
 68.8, 74.7 and 67.1 dB, limited by a level-dependent pedestal from the dummy pulse's pass gate,
 whose fix is in `doc/failures.rst`.
 
+The model's SFDR on the same 64-sample record is 79.53, 78.65 and 76.58 dB at typical, slow and
+fast. Its worst long record is always the one at 490 kHz and 1.0 Vpp. At 10 kHz and 1.0 Vpp it
+reads 89.2, 94.1 and 80.9 dB, set by the bow of the DC pedestal, and the slope terms of the hold
+edge take over toward Nyquist. The model's own wake-up time is 1.869, 1.825 and 1.869 us against
+1.881, 1.861 and 1.901 us on the transistors.
+
 The wake-up figure is set by the case with a 484 kHz input, where the held output still moves by
 about 0.7 mV during the hold, because the drawn core couples vin to vh through about 2.9 fF of
 wiring and the input keeps moving. The figure counts that drift as unsettled, and it leaves
 0.1 us of margin at fast. The drift is a linear term and costs no SFDR.
 
-The three drawn blocks pass their own configurations (SIGNOFF PASS each, zero DRC errors, LVS
-match) and both planted faults are caught: the layout fault in the core's configuration by LVS,
-and the circuit fault in the bias cell by row ron_trimmed. The sign-off notes that the operating
-points of the ron_trim and loop benches converged through ngspice's transient fallback; the loop
-bench prints and checks each of its points. The real-number model, the sequencer's logic bench,
-reset test and flow are not built yet, and their rows stand in `signoff/pending`, so the run ended
-with SIGNOFF OPEN for the macro, 12 of its 18 binding rows met, six not measured and the stretch
-row printed as missed. The macro is not signed off.
+The noise of the held sample is not a row. The estimate from `.noise` is 331 uV rms at typical,
+set by the buffer rather than by kT/C (44 uV rms), which is an SNR of 60.6 dB for 1.0 Vpp (the
+`noise` run in `doc/runs.rst`, and the datasheet).
 
-The run took 21 minutes on 8 cores and 113.6 minutes of user CPU time, as `.ci/run` printed; each
-sfdr corner took 20 minutes of one core. The commits after a574f8e change only documents, the
-transient plot and a comment in the top-level netlist.
+Every configuration ended with SIGNOFF PASS: the macro with every binding row and its own rows met
+and the stretch row printed as missed, and the three drawn blocks with zero DRC errors, an LVS
+match and their own rows met. The four planted faults were caught:
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| R2's current source left at the symbol's default length | `tests/faults/bias_source_default_length.patch` | row ron_trimmed, 128% off 200 ohm |
+| the hold capacitor's width typed as 3.65 um (0.2 pF) | `tests/faults/hold_cap_width_decimal.patch` | row sfdr_long_fast of the model, 58.0 dB |
+| a hold guard of one clk_seq cycle in the sequencer | `tests/faults/seq_short_hold_guard.patch` | row logic_bench, 6 failed checks |
+| a dummy strip of the core wired to vin | `tests/faults/core_dummy_on_vin.patch` | LVS of the core's own configuration |
+
+The sign-off notes that the operating points of the ron_trim and loop benches converged through
+ngspice's transient fallback; the loop bench prints and checks each of its points. The list of
+open items, `signoff/pending`, is empty.
+
+The run took 23 minutes on 8 cores and 121.7 minutes of user CPU time, as `.ci/run` printed. Each
+sfdr corner took about 15 minutes of one core (ngspice's own count), and the model bench's
+transistor record at typical as long again. The commits after ac84ed4 change only documents and plots.
 
 ![Two periods of the sfdr bench at typical](doc/sfdr_transient.png)
 
@@ -120,14 +147,18 @@ own user CPU time at the end:
     make check
 
 `make BENCH CORNER=typ|slow|fast` runs any one bench (sfdr, pedestal, ron, ron_trim, loop, buffer,
-wakeup, pd, active) at one corner.
+wakeup, pd, active, model) at one corner, and `make logic` and `make flow` run the sequencer's two
+benches. `make datasheet-plots RUN=build/signoff/grulla` draws the datasheet's curves from the run
+folders of a whole signoff run, and `benches/datasheet_table.py` writes the datasheet's table of
+rows from that run's `spec/values.csv`.
 
 The runs that CI cannot afford are make targets, each of which appends its result, failures too,
 to `doc/runs.rst`: `crossings` (ron, loop, buffer, pedestal and pd at slow and 125 C, fast and
 -40 C, fast and 125 C at 3.0 V and 1.08 V, and each process with the opposite passives),
 `sfdr-reltol` (sfdr at typical at reltol 1e-6 beside 1e-5), `wakeup-phases` (all 16 clk_seq phases,
 1.1 V input, at slow), `power-up` (vdda 20 us after vddd), `vddd-off` and `pd-pulse` (pd raised for 200 ns in
-mid-hold). Their corners and benches are in `benches/outside_ci.toml`.
+mid-hold) and `noise` (the estimate of the held sample's noise from `.noise`). Their corners and
+benches are in `benches/outside_ci.toml`.
 
 ## Benches
 
@@ -147,6 +178,50 @@ fit (`curvature_uv`) and the HD2 that its quadratic term gives for 1.0 Vpp (`hd2
 holds that HD2 equivalent at 72 dB or more at every corner (row pedestal_hd2). The loop bench
 prints each operating point before its AC runs and gives no figure unless it is the track or hold
 state meant.
+
+## Model
+
+`model/grulla_sampler.sv` is a real-number model of the macro for Icarus, with the macro's pins
+(vin and vout as reals) and the sequencer's own RTL inside it, so the same logic runs in the model
+and in ngspice. It has one process for each part of the signal path:
+
+| Part | Equation |
+|---|---|
+| track | vh follows vin through one pole, tau(vin) = (Ron(vin) + Rs)·(CH + Cp) |
+| hold edge | vh = vin − tau·dvin/dt + p(vin) + k(vin)·dvin/dt + q(vin)·(dvin/dt)² |
+| in hold | vh moves with vin through the switch's off-state coupling |
+| buffer | vout = vh + e0 + e1·vh + e2·vh² + e3·vh³, settled with one time constant |
+| wake-up | bias, op-amp and gate-line states settle from their enables, and the switch's overdrive follows the gate line |
+
+The `model` bench fits these terms at each corner from block simulations of the drawn blocks
+extracted: Ron from a DC sweep with the gate loop closed, p, k and q from held samples of six DC
+levels and of ramps of both slopes at 1.52 V/us through four levels, the buffer's terms from its DC
+transfer, and the settling of the gate line and the buffer from a run that steps the enables
+through their level shifters as the sequencer steps them. The bias and op-amp start (40 ns each),
+the hold node's own load and the switch's overdrive are design values. A term is kept only while its coefficient exceeds three standard errors. The fitted
+parameters stay in the run folder. The bench then runs the model on the sfdr bench's 64-sample
+record and on nine records of 4096 samples (10, 250 and 490 kHz at 0.2, 0.5 and 1.0 Vpp), and
+prints the model's wake-up time. At typical it also runs the transistors' 64-sample record,
+started at once beside the characterisation, and prints the difference of the two SFDRs. The
+q(vin) term is not in the plan's equation: without it the model read 3.6 dB high (see
+`doc/failures.rst`).
+
+## Sequencer verification and flow
+
+The `logic` bench compiles two Icarus testbenches. `benches/logic_tb.sv` drives the model with
+the sequencer through 32 wake-ups at every clk_seq phase of the clk period (seed 1207) and four
+wake-ups cut short by pd. It checks each enable against counts of its own, the forced track and
+the clock gate, ready's window, and the flagged sample against a second model woken long before,
+raises pd in mid-hold and wakes again. `benches/reset_tb.sv` starts every flip-flop unknown,
+raises pd with the clocks running and with them stopped, and counts the outputs left unknown.
+
+`flow/flow_run.py` runs the kit's stock OpenROAD flow on `rtl/grulla_seq.sv` with the slow and
+fast Liberty corners, a 16 MHz clock on clk_seq, a 5% derate, pd as an asynchronous input and clk
+as a synchronised data input (`flow/config.mk`, `flow/grulla_seq.sdc`). The stock reports give
+only the worst slack over both corners, so a hook after the final report
+(`flow/corner_slack.tcl`) writes the setup and hold slack of each corner, and the bench checks
+their minimum against the stock metrics. The final session extracts one set of parasitics, which
+both corners share.
 
 ## Ports
 
@@ -182,8 +257,10 @@ clk_seq cycle after the count's end, and the sample of that fall is the first va
 | `xschem/` | leaf cells; `grulla_r2.sch` is typed out by `grulla_r2.py` beside it, the others are entered by hand |
 | `spice/` | the hand-written top level with its estimated wire loads |
 | `rtl/` | the sequencer and its d_cosim wrapper |
+| `model/` | the real-number model of the macro |
+| `flow/` | the OpenROAD design configuration, constraints and bench of the sequencer |
 | `layout/` | the KLayout scripts of the drawn blocks, the rule checks, the finger merge and the layout pictures |
-| `benches/` | ngspice decks, the Python that reads their output, and the configuration of the runs outside CI |
+| `benches/` | ngspice decks, Icarus testbenches, the Python that reads their output, the datasheet's plots and table, and the configuration of the runs outside CI |
 | `signoff/` | the sign-off configurations (the macro and each drawn block), the locked limits and the open items |
 | `tests/` | tests of the project's scripts, the rule-check cases' generator in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | design review, failures met on the way, the log of the runs outside CI, plots |
+| `doc/` | datasheet, design review, failures met on the way, the log of the runs outside CI, plots |
