@@ -204,7 +204,8 @@ record and on nine records of 4096 samples (10, 250 and 490 kHz at 0.2, 0.5 and 
 prints the model's wake-up time. At typical it also runs the transistors' 64-sample record,
 started at once beside the characterisation, and prints the difference of the two SFDRs. The
 q(vin) term is not in the plan's equation: without it the model read 3.6 dB high (see
-`doc/failures.rst`).
+`doc/failures.rst`). The wake deck's held step at 1.1 V is -2.0 mV against -0.7 mV in the
+pedestal deck, and that difference has not been traced.
 
 ## Sequencer verification and flow
 
@@ -213,7 +214,9 @@ the sequencer through 32 wake-ups at every clk_seq phase of the clk period (seed
 wake-ups cut short by pd. It checks each enable against counts of its own, the forced track and
 the clock gate, ready's window, and the flagged sample against a second model woken long before,
 raises pd in mid-hold and wakes again. `benches/reset_tb.sv` starts every flip-flop unknown,
-raises pd with the clocks running and with them stopped, and counts the outputs left unknown.
+raises pd with the clocks running and with them stopped, and counts the outputs left unknown. A
+missing clear shows only where it reaches an output: the clk synchroniser refills from clk before
+it is used, so a synchroniser stage left uncleared would pass the reset test.
 
 `flow/flow_run.py` runs the kit's stock OpenROAD flow on `rtl/grulla_seq.sv` with the slow and
 fast Liberty corners, a 16 MHz clock on clk_seq, a 5% derate, pd as an asynchronous input and clk
@@ -221,7 +224,7 @@ as a synchronised data input (`flow/config.mk`, `flow/grulla_seq.sdc`). The stoc
 only the worst slack over both corners, so a hook after the final report
 (`flow/corner_slack.tcl`) writes the setup and hold slack of each corner, and the bench checks
 their minimum against the stock metrics. The final session extracts one set of parasitics, which
-both corners share.
+both corners share, and the Liberty files are the flow platform's copies of the kit's.
 
 ## Ports
 
