@@ -224,7 +224,8 @@ as a synchronised data input (`flow/config.mk`, `flow/grulla_seq.sdc`). The stoc
 only the worst slack over both corners, so a hook after the final report
 (`flow/corner_slack.tcl`) writes the setup and hold slack of each corner, and the bench checks
 their minimum against the stock metrics. The final session extracts one set of parasitics, which
-both corners share, and the Liberty files are the flow platform's copies of the kit's.
+both corners share, and the Liberty files are the flow platform's own (dated June 2025, against
+November 2025 for the PDK's copy).
 
 ## Ports
 
