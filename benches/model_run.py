@@ -91,7 +91,7 @@ def levels_include(cases):
     return "\n".join(lines) + "\n", points[-1][0]
 
 
-def fill_deck(template, root, name):
+def fill_deck(template, root):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     lines = template.replace("$ROOT", root).splitlines()
@@ -280,7 +280,7 @@ def worst(figures, largest=False):
 
 def transistor_deck(root):
     with open(os.path.join(root, "benches", "sfdr.sp")) as handle:
-        return fill_deck(handle.read(), root, "sfdr")
+        return fill_deck(handle.read(), root)
 
 
 def main():
@@ -304,7 +304,6 @@ def measure(root, folder, corner, simulator):
         if os.path.exists(os.path.join(folder, name)):
             os.remove(os.path.join(folder, name))
 
-
     # the transistors' record runs beside everything else
     transistors = simulator.start("transistors", transistor_deck(root)) if corner == "typ" else None
 
@@ -315,7 +314,7 @@ def measure(root, folder, corner, simulator):
     # one characterisation run at a time beside the transistors
     for name in ("model_pedestal", "model_wake", "model_ron", "model_buffer"):
         with open(os.path.join(root, "benches", f"{name}.sp")) as handle:
-            deck = fill_deck(handle.read(), root, name)
+            deck = fill_deck(handle.read(), root)
         if name == "model_pedestal":
             deck = set_stop(deck, stop)
         wait(simulator.start(name, deck), name)
