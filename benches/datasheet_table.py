@@ -5,6 +5,7 @@ import argparse
 import csv
 import re
 import sys
+import tomllib
 
 BEGIN = ".. rows begin"
 END = ".. rows end"
@@ -42,27 +43,20 @@ def read_values(path):
 
 
 def read_limits(path):
-    """{row: (about, limit text, bench)} from a limits or configuration file, in its order."""
-    limits = {}
+    """{row: (about, limit text, bench)} of the [[spec]] rows of a limits or configuration file, in its order."""
     try:
-        with open(path) as source:
-            text = source.read()
-    except OSError as error:
+        with open(path, "rb") as source:
+            specs = tomllib.load(source).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
         raise TableError(f"cannot read {path}: {error}") from None
-    for block in re.split(r"^\[\[spec\]\]\s*$", text, flags=re.M)[1:]:
-        block = re.split(r"^\[", block, flags=re.M)[0]
-        fields = dict(re.findall(r'^(\w+)\s*=\s*(.+?)\s*$', block, re.M))
-        name = fields.get("name", "").strip('"')
-        figure = fields.get("figure", "").strip('"')
+    limits = {}
+    for spec in specs:
+        name, figure = spec.get("name", ""), spec.get("figure", "")
         if not name or "." not in figure:
             raise TableError(f"{path}: a [[spec]] without a name or figure")
-        bounds = []
-        if "min" in fields:
-            bounds.append(f"at least {fields['min']}")
-        if "max" in fields:
-            bounds.append(f"at most {fields['max']}")
-        stretch = " (stretch)" if fields.get("stretch") == "true" else ""
-        limits[name] = (fields.get("about", "").strip('"'), ", ".join(bounds) + stretch, figure.split(".")[0])
+        bounds = [f"{word} {spec[key]:g}" for key, word in (("min", "at least"), ("max", "at most")) if key in spec]
+        stretch = " (stretch)" if spec.get("stretch") else ""
+        limits[name] = (spec.get("about", ""), ", ".join(bounds) + stretch, figure.split(".")[0])
     return limits
 
 
