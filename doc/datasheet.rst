@@ -107,7 +107,7 @@ Characteristics
 ---------------
 
 Every row of the specification and the project's own rows are listed at each corner they are
-judged at, from the CI run of ``.ci/run`` on a clean clone of commit ac84ed4 (2026-12-25), in
+judged at, from the CI run of ``.ci/run`` on a clean clone of commit 9ebb1a0 (2026-12-25), in
 which every configuration ended with SIGNOFF PASS. Min and max are taken over the corners and
 mismatch samples of the row, and a mismatch row gives its worst sample at each corner. The op-amp, the core (replica, switch and dummy) and R2
 are simulated from their extracted layouts, capacitance only, with the parallel fingers of a device
@@ -116,7 +116,7 @@ with estimated wire loads. Figures marked model come from the real-number model,
 the model bench fits from block simulations at the same corner. The logic rows come from the
 sequencer's RTL in Icarus, and the flow rows from the kit's stock OpenROAD flow on the same RTL.
 
-.. rows begin (written by benches/datasheet_table.py from the CI run on commit ac84ed4)
+.. rows begin (written by benches/datasheet_table.py from the CI run on commit 9ebb1a0)
 
 .. list-table::
    :header-rows: 1
@@ -331,8 +331,8 @@ sequencer's RTL in Icarus, and the flow rows from the kit's stock OpenROAD flow 
 
 .. rows end
 
-The drawn blocks are judged alone in configurations of their own, with zero DRC errors in the
-kit's deck and an LVS match in the same run.
+The drawn blocks are judged alone in configurations of their own, each on its extracted layout,
+with zero DRC errors in the kit's deck and an LVS match in the same run.
 
 .. list-table::
    :header-rows: 1
@@ -375,7 +375,7 @@ The model's own figures in the same run, beside the transistors' where the run h
      - 79.53 dB
      - 78.65 dB
      - 76.58 dB
-   * - SFDR on the same record, transistors (sfdr bench)
+   * - SFDR on the same record, transistors with the core, op-amp and R2 extracted (sfdr bench)
      - 79.74 dB
      - 78.89 dB
      - 76.04 dB
@@ -391,7 +391,7 @@ The model's own figures in the same run, beside the transistors' where the run h
      - 1.869 us
      - 1.825 us
      - 1.869 us
-   * - Wake-up, transistors (wakeup bench)
+   * - Wake-up, transistors with the core, op-amp and R2 extracted (wakeup bench)
      - 1.881 us
      - 1.861 us
      - 1.901 us
@@ -400,7 +400,9 @@ Noise
 -----
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the noise of the
-held sample is an estimate from ``.noise`` (``benches/noise.sp``, ``make noise``). The track-mode
+held sample is an estimate from ``.noise`` (``benches/noise.sp``, ``make noise``), on the gate loop
+with the core, op-amp and R2 extracted and the bias cell, hold capacitor and buffer as schematics.
+The track-mode
 noise on the hold node, integrated from 1 Hz to 10 GHz, is what the hold edge freezes. The buffer's
 output noise with its input on a held level is added in power, because it is sampled again by the
 DAC at the end of the hold.

@@ -33,7 +33,7 @@ each, with the parallel fingers of a device merged into one instance (`layout/me
 every capacitor and junction area kept. The bias cell, hold capacitor, buffer, clock generator and
 level shifters are schematics with the estimated wire loads of the top level, the sequencer runs
 in Icarus through d_cosim, and kit standard cells sit between them. The figures come from a run of
-`.ci/run` on a clean clone of commit ac84ed4 on 2026-12-25, with an empty HOME. The corners are
+`.ci/run` on a clean clone of commit 9ebb1a0 on 2026-12-25, with an empty HOME. The corners are
 typical (tt, 3.3 V, 25 C), slow (ss, 3.0 V, -40 C, worst-case passives) and fast (ff, 3.6 V,
 125 C, best-case passives), with vddd at 1.2, 1.08 and 1.32 V. The datasheet
 (`doc/datasheet.rst`) lists the same rows with their source and its curves.
@@ -73,14 +73,16 @@ The model's SFDR on the same 64-sample record is 79.53, 78.65 and 76.58 dB at ty
 fast. Its worst long record is always the one at 490 kHz and 1.0 Vpp. At 10 kHz and 1.0 Vpp it
 reads 89.2, 94.1 and 80.9 dB, set by the bow of the DC pedestal, and the slope terms of the hold
 edge take over toward Nyquist. The model's own wake-up time is 1.869, 1.825 and 1.869 us against
-1.881, 1.861 and 1.901 us on the transistors.
+1.881, 1.861 and 1.901 us on the transistors with the three drawn blocks extracted, all from the
+same run.
 
 The wake-up figure is set by the case with a 484 kHz input, where the held output still moves by
 about 0.7 mV during the hold, because the drawn core couples vin to vh through about 2.9 fF of
 wiring and the input keeps moving. The figure counts that drift as unsettled, and it leaves
 0.1 us of margin at fast. The drift is a linear term and costs no SFDR.
 
-The noise of the held sample is not a row. The estimate from `.noise` is 331 uV rms at typical,
+The noise of the held sample is not a row. The estimate from `.noise`, with the core, op-amp and R2
+extracted, is 331 uV rms at typical,
 set by the buffer rather than by kT/C (44 uV rms), which is an SNR of 60.6 dB for 1.0 Vpp (the
 `noise` run in `doc/runs.rst`, and the datasheet).
 
@@ -99,9 +101,11 @@ The sign-off notes that the operating points of the ron_trim and loop benches co
 ngspice's transient fallback; the loop bench prints and checks each of its points. The list of
 open items, `signoff/pending`, is empty.
 
-The run took 23 minutes on 8 cores and 121.7 minutes of user CPU time, as `.ci/run` printed. Each
-sfdr corner took about 15 minutes of one core (ngspice's own count), and the model bench's
-transistor record at typical as long again. The commits after ac84ed4 change only documents and plots.
+The run took 21 minutes on 8 cores and 114.1 minutes of user CPU time, as `.ci/run` printed. Each
+sfdr corner took about 14 minutes of one core (ngspice's own count), and the model bench's
+transistor record at typical as long again. An earlier run on ac84ed4, before two tidies of the
+model bench and the datasheet's table script, gave the same figures, faults and verdicts in 121.7
+CPU minutes. The commits after 9ebb1a0 change only documents and plots.
 
 ![Two periods of the sfdr bench at typical](doc/sfdr_transient.png)
 
