@@ -109,8 +109,8 @@ Characteristics
 Every row of the specification and the project's own rows are listed at each corner they are
 judged at, from the CI run of ``.ci/run`` on a clean clone of commit 9ebb1a0 (2026-12-25), in
 which every configuration ended with SIGNOFF PASS. Min and max are taken over the corners and
-mismatch samples of the row, and a mismatch row gives its worst sample at each corner. The op-amp, the core (replica, switch and dummy) and R2
-are simulated from their extracted layouts, capacitance only, with the parallel fingers of a device
+mismatch samples of the row, and a mismatch row gives its worst sample at each corner. The op-amp,
+the core (replica, switch and dummy) and R2 are simulated from their extracted layouts, capacitance only, with the parallel fingers of a device
 merged. The bias cell, hold capacitor, buffer, clock generator and level shifters are schematics
 with estimated wire loads. Figures marked model come from the real-number model, whose parameters
 the model bench fits from block simulations at the same corner. The logic rows come from the
