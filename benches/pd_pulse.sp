@@ -5,6 +5,7 @@ pd_pulse: pd raised for 200 ns in mid-hold while sampling, then the second wake-
 .include $ROOT/spice/grulla_sampler.spice
 .include $ROOT/benches/trim.inc
 .include $ROOT/benches/sampler.inc
+.include $ROOT/benches/plain_load.inc
 .include $ROOT/benches/clk_sine.inc
 * clk falls at 6.52 us, so the pulse starts 250 ns into that hold
 .param t_pulse = 6.77u

@@ -5,6 +5,7 @@ power_up: vdda 20 us after vddd with pd high and both clocks running, then the r
 .include $ROOT/spice/grulla_sampler.spice
 .include $ROOT/benches/trim.inc
 .include $ROOT/benches/sampler.inc
+.include $ROOT/benches/plain_load.inc
 .include $ROOT/benches/clk_sine.inc
 .param t_vdda = 20u
 * rshunt gives floating power-down nodes a path to ground; it adds under 2 nA

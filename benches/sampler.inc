@@ -1,4 +1,4 @@
-* the whole sampler in its bench: 50 ohm source, bias current, trim pins and the DAC load
+* the whole sampler in its bench: 50 ohm source, bias current and trim pins; the deck adds the load
 * the deck sets vin_dc, vin_amp, fin, vin_phase (degrees), t_pd, clk_delay and seq_pulses, and includes the top level and trim.inc
 * a deck that sets t_vdda, vddd_on or t_pulse does so after this file
 
@@ -21,7 +21,6 @@ xdecap_d vddd 0 cap_cmim w=40e-6 l=40e-6 m=1
 iibias 0 ibias 10u
 vsrc src 0 dc {vin_dc} sin({vin_dc} {vin_amp} {fin} 0 0 {vin_phase})
 rsrc src vin 50
-xload vout 0 cap_cmim w=36.5e-6 l=36.5e-6 m=1
 
 * clk_seq and power-down with 0.1 ns edges; t_pd is at least 0.3 us, and the deck drives clk
 vseq seq_src 0 pulse(0 {vddd*vddd_on} 0 0.1n 0.1n 31.15n 62.5n {seq_pulses})

@@ -5,6 +5,7 @@ vddd_off: whole circuit with the core supply at 0 V and vdda present
 .include $ROOT/spice/grulla_sampler.spice
 .include $ROOT/benches/trim.inc
 .include $ROOT/benches/sampler.inc
+.include $ROOT/benches/plain_load.inc
 .param vddd_on = 0
 vclk clk 0 0
 * rshunt gives floating power-down nodes a path to ground; it adds under 2 nA
