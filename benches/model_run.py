@@ -33,7 +33,7 @@ DC_LEVELS = [0.1, 0.3, 0.5, 0.7, 0.9, 1.1]
 RAMP_LEVELS = [0.3, 0.5, 0.7, 0.9]
 
 # the sfdr bench's record, and its post's arguments
-RECORD = {"first": 4.99e-6, "period": 1e-6, "count": 64, "cycles": 31}
+RECORD = {"first": 5.008e-6, "period": 1e-6, "count": 64, "cycles": 31}
 RECORD_FREQUENCY = 484.375e3
 
 # long records: 4096 coherent samples at 1 MS/s, odd bin counts near 10, 250 and 490 kHz

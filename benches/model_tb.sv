@@ -4,7 +4,7 @@ module model_tb;
 
   localparam real PI = 3.14159265358979;
   localparam real CLK_DELAY = 20.0;
-  localparam real HOLD_READ = 490.0;
+  localparam real HOLD_READ = 488.0;
   localparam real COARSE_STEP = 50.0;
   localparam real FINE_STEP = 0.5;
   localparam real FINE_SPAN = 4.0;
