@@ -33,5 +33,6 @@ echo "Ron at 0.1 V: $&ron_low ohm, at 1.1 V: $&ron_high ohm, mean $&ron_mean ohm
 echo "op-amp input at 0.1 V: $&vid_low uV, at 1.1 V: $&vid_high uV"
 echo "gate line at 1.1 V: $&vg_high V"
 echo "flatness_pct = $&flatness"
+echo "ron_mean_ohm = $&ron_mean"
 .endc
 .end
