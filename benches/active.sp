@@ -5,7 +5,7 @@ active: current of both supplies and the bias pin while sampling
 .include $ROOT/spice/grulla_sampler.spice
 .include $ROOT/benches/trim.inc
 .include $ROOT/benches/sampler.inc
-.include $ROOT/benches/plain_load.inc
+.include $ROOT/benches/dac_load.inc
 .include $ROOT/benches/clk_sine.inc
 * rshunt gives floating power-down nodes a path to ground; it adds under 2 nA
 .options method=gear rshunt=1e12

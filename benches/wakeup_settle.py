@@ -11,7 +11,7 @@ from run_files import run_files
 
 LSB = 1.0 / 1024
 COLUMNS = ["time", "v(clk)", "v(ready)", "v(vin)", "v(vout)"]
-HOLD_READ = 0.49e-6
+HOLD_READ = 0.488e-6
 STEADY_SAMPLES = range(2, 6)
 
 

@@ -36,7 +36,7 @@ def waveform(release=0.3e-6, ready_after=2, dc=None, wrong_by=0.0, tau=TAU):
 
 
 def expected_wake(case, fall, release):
-    step = abs(np.interp(fall + 0.49e-6, case["time"], case["v(vout)"]))
+    step = abs(np.interp(fall + wakeup_settle.HOLD_READ, case["time"], case["v(vout)"]))
     return fall + TAU * math.log(step / (0.5 * wakeup_settle.LSB)) - release
 
 
