@@ -50,9 +50,9 @@ merged: $(MERGED)
 build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice
 	signoff extract signoff/$*.toml $*
 
-build/merged/%.spice: build/extracted/%.spice layout/merge_parallel.py
+build/merged/%.spice: build/extracted/%.spice build/gds/%.gds layout/merge_parallel.py
 	@mkdir -p build/merged
-	$(PYTHON) layout/merge_parallel.py $< $@
+	$(PYTHON) layout/merge_parallel.py $< $@ --layout build/gds/$*.gds
 
 layout-plots: $(LAYOUTS:%=doc/layout_%.png)
 

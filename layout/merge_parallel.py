@@ -3,18 +3,33 @@
 
 Magic writes each finger of a drawn device as an instance of its own, so the drawn op-amp holds
 five times the transistors of its schematic and every whole-circuit run pays for them. Fingers of
-one model and size between the same nets (drain and source either way round) become one instance
-with m = the count and the mean junction areas and perimeters, so the total junction capacitance
-is kept. Series resistor units are left alone.
+one model, one set of instance parameters and the same nets (drain and source either way round)
+become one instance with m = the count and the mean junction areas and perimeters, so the total
+junction of each net is kept. Series resistor units are left alone.
+
+A finger whose drain and source are one net gets only one side's diffusion from Magic, and the
+node's metal area or zero on the other, which the kit's model replaces with its own estimate. The
+junctions of such a net are taken from the drawn diffusion of the layout instead.
 """
 
 import argparse
 import re
 import sys
 
+import klayout.db as db
+
 MOS = re.compile(r"^(X\S+) (\S+) (\S+) (\S+) (\S+) (sg13_\w+(?:nmos|pmos)) (.*)$")
 JUNCTION = ("ad", "as", "pd", "ps")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+# layers of SG13G2
+ACTIV, GATPOLY, PSD, NWELL, CONT = (1, 0), (5, 0), (14, 0), (31, 0), (6, 0)
+METALS = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0)]
+VIAS = [(19, 0), (29, 0), (49, 0), (66, 0), (125, 0), (133, 0)]
+LABEL_TYPES = (2, 25)
+
+# Magic rounds each finger's values to three or four digits
+TOLERANCE = 0.005
 
 
 class NetlistError(Exception):
@@ -25,26 +40,86 @@ def number(text):
     match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", text)
     if not match:
         raise NetlistError(f"not a number: {text!r}")
-    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+    try:
+        return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+    except ValueError:
+        raise NetlistError(f"not a number: {text!r}") from None
 
 
 def parameters(text):
     pairs = {}
     for field in text.split():
         name, equals, value = field.partition("=")
-        if not equals:
+        if not equals or not name or not value:
             raise NetlistError(f"not a parameter: {field!r}")
         pairs[name] = value
     return pairs
 
 
-def merge(lines):
-    """Returns the netlist with parallel MOS fingers merged; fails on a netlist that is not one subcircuit."""
-    if sum(line.startswith(".subckt") for line in lines) != 1 or sum(line.startswith(".ends") for line in lines) != 1:
-        raise NetlistError("expected exactly one subcircuit")
-    groups = {}
-    order = []
-    kept = []
+def diffusion(model):
+    return "n" if model.endswith("nmos") else "p"
+
+
+def drawn_junctions(path):
+    """{(net, "n" or "p"): (area in m2, perimeter in m)} of the source and drain diffusion of each labelled net."""
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except RuntimeError as error:
+        raise NetlistError(f"cannot read {path}: {str(error).splitlines()[0]}") from None
+    tops = layout.top_cells()
+    if len(tops) != 1 or tops[0].bbox().empty():
+        raise NetlistError(f"{path}: expected one top cell with shapes")
+    top = tops[0]
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+
+    def layer(pair):
+        index = layout.find_layer(*pair)
+        return extractor.make_polygon_layer(layout.layer(*pair) if index is None else index, f"{pair[0]}_{pair[1]}")
+
+    # n+ outside the wells and p+ inside them; ties are neither
+    activ, gate, psd, nwell, cont = (layer(pair) for pair in (ACTIV, GATPOLY, PSD, NWELL, CONT))
+    source_drain = activ - gate
+    kinds = {"n": source_drain - psd - nwell, "p": source_drain & psd & nwell}
+    for kind, region in kinds.items():
+        extractor.register(region, f"{kind}_diffusion")
+        extractor.connect(region)
+        extractor.connect(region, cont)
+
+    metals = [layer(pair) for pair in METALS]
+    vias = [layer(pair) for pair in VIAS]
+    extractor.connect(cont)
+    extractor.connect(cont, metals[0])
+    for index, metal in enumerate(metals):
+        extractor.connect(metal)
+        for datatype in LABEL_TYPES:
+            labels = layout.find_layer(METALS[index][0], datatype)
+            if labels is not None:
+                extractor.connect(metal, extractor.make_text_layer(labels, f"{METALS[index][0]}_{datatype}"))
+    for index, via in enumerate(vias):
+        extractor.connect(via)
+        extractor.connect(metals[index], via)
+        extractor.connect(via, metals[index + 1])
+    extractor.extract_netlist()
+
+    circuit = extractor.netlist().circuit_by_name(top.name)
+    unit = layout.dbu * 1e-6
+    result = {}
+    for net in circuit.each_net():
+        if not net.name:
+            continue
+        for kind, region in kinds.items():
+            shapes = extractor.shapes_of_net(net, region, True).merged()
+            if shapes.is_empty():
+                continue
+            if (net.name, kind) in result:
+                raise NetlistError(f"{path}: net {net.name} is labelled on two separate pieces")
+            result[(net.name, kind)] = (shapes.area() * unit * unit, shapes.perimeter() * unit)
+    return result
+
+
+def read_fingers(lines):
+    fingers, kept = [], []
     for line in lines:
         match = MOS.match(line)
         if not match:
@@ -54,26 +129,91 @@ def merge(lines):
         values = parameters(rest)
         if "m" in values and number(values["m"]) != 1:
             raise NetlistError(f"{name} already carries m={values['m']}")
+        values.pop("m", None)
         for key in ("w", "l", *JUNCTION):
             if key not in values:
                 raise NetlistError(f"{name} has no {key}")
+        junction = {key: number(values[key]) for key in JUNCTION}
+        if drain != source and min(junction.values()) <= 0:
+            raise NetlistError(f"{name} has a zero junction between two nets")
+        fingers.append({"name": name, "nets": [drain, gate, source, bulk], "model": model,
+                        "values": values, "junction": junction})
+    return fingers, kept
+
+
+def mend_junctions(fingers, drawn):
+    """Gives the fingers whose drain and source are one net the drawn diffusion that Magic left out."""
+    known, shorted = {}, {}
+    for finger in fingers:
+        drain, _, source, _ = finger["nets"]
+        kind = diffusion(finger["model"])
+        if drain == source:
+            shorted.setdefault((drain, kind), []).append(finger)
+            continue
+        for net, area, perimeter in ((drain, "ad", "pd"), (source, "as", "ps")):
+            total = known.setdefault((net, kind), [0.0, 0.0])
+            total[0] += finger["junction"][area]
+            total[1] += finger["junction"][perimeter]
+
+    for key, (area, perimeter) in known.items():
+        if key in drawn and key not in shorted:
+            for extracted, measured in ((area, drawn[key][0]), (perimeter, drawn[key][1])):
+                if abs(extracted - measured) > TOLERANCE * measured:
+                    raise NetlistError(f"net {key[0]}: Magic's {key[1]} diffusion {extracted:.4g} differs from "
+                                       f"the drawn {measured:.4g}")
+
+    for key, group in shorted.items():
+        net, kind = key
+        if key not in drawn:
+            # a finger tied to its own bulk carries no junction, so the side that Magic gave serves
+            if any(finger["nets"][3] != net for finger in group):
+                raise NetlistError(f"net {net} holds fingers with drain and source on it, and the layout "
+                                   "has no label that names it")
+            for finger in group:
+                junction = finger["junction"]
+                junction["as"], junction["ps"] = junction["ad"], junction["pd"]
+            continue
+        area = drawn[key][0] - known.get(key, [0.0, 0.0])[0]
+        perimeter = drawn[key][1] - known.get(key, [0.0, 0.0])[1]
+        if area <= 0 or perimeter <= 0:
+            raise NetlistError(f"net {net}: the drawn {kind} diffusion leaves nothing for its shorted fingers")
+        share = len(group) * 2
+        for finger in group:
+            finger["junction"].update({"ad": area / share, "as": area / share,
+                                       "pd": perimeter / share, "ps": perimeter / share})
+
+
+def merge(lines, drawn):
+    """Returns the netlist with parallel MOS fingers merged; fails on a netlist that is not one subcircuit."""
+    if sum(line.startswith(".subckt") for line in lines) != 1 or sum(line.startswith(".ends") for line in lines) != 1:
+        raise NetlistError("expected exactly one subcircuit")
+    fingers, kept = read_fingers(lines)
+    mend_junctions(fingers, drawn)
+
+    groups, order = {}, []
+    for finger in fingers:
+        drain, gate, source, bulk = finger["nets"]
+        junction = dict(finger["junction"])
         ends = tuple(sorted((drain, source)))
         if ends != (drain, source):
-            values["ad"], values["as"] = values["as"], values["ad"]
-            values["pd"], values["ps"] = values["ps"], values["pd"]
-        key = (model, values["w"], values["l"], gate, bulk, ends)
+            junction["ad"], junction["as"] = junction["as"], junction["ad"]
+            junction["pd"], junction["ps"] = junction["ps"], junction["pd"]
+        others = tuple((name, value) for name, value in finger["values"].items() if name not in JUNCTION)
+        key = (finger["model"], gate, bulk, ends, tuple(sorted(others)))
         if key not in groups:
-            groups[key] = []
+            groups[key] = {"others": others, "junctions": []}
             order.append(key)
-        groups[key].append(values)
+        groups[key]["junctions"].append(junction)
+
     merged = []
     for index, key in enumerate(order):
-        model, width, length, gate, bulk, (drain, source) = key
-        fingers = groups[key]
-        mean = {name: sum(number(f[name]) for f in fingers) / len(fingers) for name in JUNCTION}
-        merged.append(f"XM{index} {drain} {gate} {source} {bulk} {model} "
-                      + " ".join(f"{name}={mean[name]:.6g}" for name in JUNCTION)
-                      + f" w={width} l={length} m={len(fingers)}\n")
+        model, gate, bulk, (drain, source), _ = key
+        junctions = groups[key]["junctions"]
+        mean = {name: sum(junction[name] for junction in junctions) / len(junctions) for name in JUNCTION}
+        fields = [f"{name}={mean[name]:.6g}" for name in JUNCTION]
+        fields += [f"{name}={value}" for name, value in groups[key]["others"]]
+        merged.append(f"XM{index} {drain} {gate} {source} {bulk} {model} " + " ".join(fields)
+                      + f" m={len(junctions)}\n")
     body_end = next(k for k, line in enumerate(kept) if line.startswith(".ends"))
     return kept[:body_end] + merged + kept[body_end:]
 
@@ -82,11 +222,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("netlist", help="extracted netlist, one subcircuit")
     parser.add_argument("output")
+    parser.add_argument("--layout", required=True, help="the GDS that was extracted")
     arguments = parser.parse_args(argv)
     try:
         with open(arguments.netlist) as source:
             lines = source.readlines()
-        text = merge(lines)
+        text = merge(lines, drawn_junctions(arguments.layout))
     except (OSError, NetlistError) as error:
         print(f"merge_parallel: {arguments.netlist}: {error}", file=sys.stderr)
         return 1
