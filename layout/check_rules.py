@@ -105,6 +105,15 @@ def check_lu_b(layout, tops):
     return violations, high
 
 
+def gaps(pairs):
+    """The distance of each gap once, where two wide lines face each other and both sides report it."""
+    seen = {}
+    for pair in pairs.each():
+        edges = sorted((str(pair.first), str(pair.second)))
+        seen[tuple(edges)] = pair.distance()
+    return list(seen.values())
+
+
 def check_wide_space(layout, tops):
     dbu = layout.dbu
     results = []
@@ -115,15 +124,16 @@ def check_wide_space(layout, tops):
         half = round(width / 2 / dbu)
         wide = metal.sized(-half).sized(half)
         if wide.is_empty():
-            results.append((rule, space, 0, None))
+            results.append((rule, space, 0, None, 0))
             continue
 
-        # look out to twice the rule, so a passing layout still reports its closest space
+        # look out to twice the rule, so a passing layout still reports its closest space. Shielding
+        # is off, because a wide line's own edge would otherwise hide the wide line beside it.
         pairs = metal.separation_check(wide, round(2 * space / dbu), False, db.Region.Euclidian, None,
-                                       round((run + 0.001) / dbu), None)
-        spaces = [pair.distance() * dbu for pair in pairs.each()]
+                                       round((run + 0.001) / dbu), None, False)
+        spaces = [distance * dbu for distance in gaps(pairs)]
         violations = sum(1 for value in spaces if value < space - dbu / 2)
-        results.append((rule, space, violations, min(spaces) if spaces else None))
+        results.append((rule, space, violations, min(spaces) if spaces else None, len(spaces)))
     return results
 
 
@@ -135,12 +145,13 @@ def check(path):
     print(f"{path}:")
     print(f"lu_b.violations = {lu_violations}")
     print(f"lu_b.worst_um = {lu_worst:.3f}")
-    total = sum(count for _, _, count, _ in spacing)
+    total = sum(count for _, _, count, _, _ in spacing)
     print(f"wide_space.violations = {total}")
-    margins = [closest - space for _, space, _, closest in spacing if closest is not None]
+    margins = [closest - space for _, space, _, closest, _ in spacing if closest is not None]
     print(f"wide_space.worst_margin_um = {min(margins) if margins else math.inf:.3f}")
-    for rule, space, count, closest in spacing:
+    for rule, space, count, closest, near in spacing:
         if closest is not None:
+            print(f"wide_space.{rule}.near_gaps = {near}")
             print(f"wide_space.{rule}.violations = {count}")
             print(f"wide_space.{rule}.closest_um = {closest:.3f}")
     return lu_violations + total

@@ -115,6 +115,22 @@ def test_wide_space_worst_whatever_the_order(cases, case):
     assert figures["wide_space.worst_margin_um"] == pytest.approx(-0.02, abs=0.0005)
 
 
+def test_two_wide_lines_at_the_rule_pass(cases):
+    code, figures = run(cases, "m2_two_wide_inside")
+    assert code == 0
+    assert figures["wide_space.M2.e.closest_um"] == pytest.approx(0.24, abs=0.0005)
+
+
+@pytest.mark.parametrize("case, rule, space", [("m2_two_wide_outside", "M2.e", 0.22), ("m1_two_plates", "M1.f", 0.4)])
+def test_two_wide_lines_under_the_rule_fail(cases, case, rule, space):
+    code, figures = run(cases, case)
+    assert code == 1
+    assert figures[f"wide_space.{rule}.violations"] == 1
+    assert figures[f"wide_space.{rule}.near_gaps"] == 1
+    assert figures[f"wide_space.{rule}.closest_um"] == pytest.approx(space, abs=0.0005)
+    assert figures["wide_space.violations"] == 1
+
+
 @pytest.mark.parametrize("case", ["m1_not_wide", "m1_short_run", "m2_not_wide", "tm2_short_run"])
 def test_wide_space_only_beside_wide_lines_over_a_long_run(cases, case):
     code, figures = run(cases, case)

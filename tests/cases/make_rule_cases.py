@@ -109,6 +109,14 @@ def main(folder):
             case.box(METAL["M1"], 0.35 + gap, 5 * row, 0.51 + gap, 5 * row + 1.5)
         case.write(folder, name)
 
+    # two wide lines side by side, which a shielded check passes
+    for name, metal, width, run, gap in (("m2_two_wide_inside", "M2", 0.5, 2.0, 0.24),
+                                         ("m2_two_wide_outside", "M2", 0.5, 2.0, 0.22),
+                                         ("m1_two_plates", "M1", 10.5, 12.0, 0.4)):
+        case = Case()
+        case.lines(metal, width, width, run, gap)
+        case.write(folder, name)
+
     # where the rule does not apply
     case = Case()
     case.lines("M1", 0.3, 0.16, 1.5, 0.2)
