@@ -16,7 +16,7 @@ START = mkdir -p build/runs && git describe --always --dirty > build/runs/$@.com
 CROSSINGS := slow_hot,fast_cold,fast_hot_low,slow_bcs,fast_wcs
 
 .PHONY: all netlists rtl gds merged rules layout-plots test check signoff plot clean $(BENCHES)
-.PHONY: crossings sfdr-reltol wakeup-phases power-up vddd-off pd-pulse noise datasheet-plots
+.PHONY: crossings sfdr-reltol wakeup-phases power-up vddd-off pd-pulse noise datasheet datasheet-plots
 
 all: netlists rtl gds merged
 
@@ -80,9 +80,14 @@ test: all
 
 check: test rules signoff
 
-# every configuration runs whole, and any failure fails the target after the last one
+# every configuration runs whole, and any failure fails the target after the last one. The commit is
+# written into the run's folder afterwards, because signoff empties that folder when a run starts.
 signoff: all
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	status=0; for config in $(CONFIGS); do \
+	  commit=$$(git describe --always --dirty --exclude '*'); \
+	  signoff run $$config || status=1; \
+	  echo $$commit > build/signoff/$$(basename $$config .toml)/commit; \
+	done; exit $$status
 
 $(BENCHES): all
 	signoff sim signoff/grulla.toml $@ --corner $(CORNER)
@@ -135,10 +140,16 @@ noise: all
 	$(RECORD) build/runs/$@.log --run $@ --figure noise.vh_noise_uv --figure noise.buffer_noise_uv \
 	  --figure noise.noise_uv --figure noise.snr_db
 
-# the datasheet's curves from the run folders of one whole signoff run
+# the datasheet's table and curves from one whole signoff run, stamped with its commit
 RUN ?= build/signoff/grulla
+RUN_COMMIT = $$(cat $(RUN)/commit)
+datasheet: datasheet-plots
+	$(PYTHON) benches/datasheet_table.py $(RUN)/spec/values.csv doc/datasheet.rst \
+	  --limits signoff/grulla.limits.toml --limits signoff/grulla.toml --commit $(RUN_COMMIT)
+
 datasheet-plots:
-	$(PYTHON) benches/plot_datasheet.py $(RUN) doc
+	@test -s $(RUN)/commit || { echo "$(RUN)/commit is missing, so the run's commit is unknown"; exit 1; }
+	$(PYTHON) benches/plot_datasheet.py $(RUN) doc --commit $(RUN_COMMIT)
 
 clean:
 	rm -rf build

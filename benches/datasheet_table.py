@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import math
 import re
 import sys
 import tomllib
@@ -11,9 +12,12 @@ BEGIN = ".. rows begin"
 END = ".. rows end"
 CORNERS = ("typ", "slow", "fast")
 
-# figure source of each bench; every other bench simulates the transistors
+# figure source of each bench other than the transistors
 SOURCES = {"model": "model", "logic": "RTL in Icarus", "flow": "OpenROAD flow"}
-TRANSISTORS = "transistors, core, op-amp and R2 extracted"
+SOURCE = ("The figures come from the signoff run on commit {commit}, simulated on transistors with the core, "
+          "op-amp and R2 extracted unless the row names another source. Each corner gives the worst of its "
+          "mismatch samples, and Min and Max are the lowest and highest of the corner columns.")
+COMMIT = re.compile(r"[0-9a-f]{7,40}(-dirty)?")
 
 
 class TableError(Exception):
@@ -43,7 +47,7 @@ def read_values(path):
 
 
 def read_limits(path):
-    """{row: (about, limit text, bench)} of the [[spec]] rows of a limits or configuration file, in its order."""
+    """{row: (about, limit text, bench, bounds)} of the [[spec]] rows of a limits or configuration file, in its order."""
     try:
         with open(path, "rb") as source:
             specs = tomllib.load(source).get("spec", [])
@@ -54,9 +58,12 @@ def read_limits(path):
         name, figure = spec.get("name", ""), spec.get("figure", "")
         if not name or "." not in figure:
             raise TableError(f"{path}: a [[spec]] without a name or figure")
-        bounds = [f"{word} {spec[key]:g}" for key, word in (("min", "at least"), ("max", "at most")) if key in spec]
+        bounds = (spec.get("min"), spec.get("max"))
+        if bounds == (None, None):
+            raise TableError(f"{path}: row {name} has neither min nor max")
+        words = [f"{word} {spec[key]:g}" for key, word in (("min", "at least"), ("max", "at most")) if key in spec]
         stretch = " (stretch)" if spec.get("stretch") else ""
-        limits[name] = (spec.get("about", ""), ", ".join(bounds) + stretch, figure.split(".")[0])
+        limits[name] = (spec.get("about", ""), ", ".join(words) + stretch, figure.split(".")[0], bounds)
     return limits
 
 
@@ -64,30 +71,52 @@ def number(value):
     return f"{value:.4g}"
 
 
-def at_corner(values, corner, worst):
-    """The value at one corner; of its mismatch samples, the worst."""
-    found = [value for where, value in values if where.split()[0] == corner]
-    return number(worst(found)) if found else ""
+def worst(values, bounds):
+    """The value nearest its bound or furthest beyond it: the lowest for a min row, the highest for a max row."""
+    low, high = bounds
+
+    def margin(value):
+        return min(value - low if low is not None else math.inf, high - value if high is not None else math.inf)
+
+    return min(values, key=margin)
+
+
+def corner_values(values, bounds):
+    """{corner: the worst of its samples} for the corners that the row has."""
+    found = {}
+    for where, value in values:
+        found.setdefault(where.split()[0], []).append(value)
+    return {corner: worst(samples, bounds) for corner, samples in found.items()}
+
+
+def cell(corners, corner):
+    return number(corners[corner]) if corner in corners else ""
 
 
 def table(rows, units, limits):
-    header = ["Row", "Limit", "Min", "Typ", "Max", "Slow", "Fast", "Unit", "Source"]
+    header = ["Row", "Limit", "Min", "Typ", "Max", "Slow", "Fast", "Unit"]
     lines = [".. list-table::", "   :header-rows: 1", "", f"   * - {header[0]}", *[f"     - {name}" for name in header[1:]]]
-    for name, (about, limit, bench) in limits.items():
+    for name, (about, limit, bench, bounds) in limits.items():
         values = rows.get(name)
         if not values:
             cells = ["not measured"] + [""] * 4
         else:
-            numbers = [value for _, value in values]
-            worst = min if limit.startswith("at least") else max
-            cells = [number(min(numbers)), at_corner(values, "typ", worst), number(max(numbers)),
-                     at_corner(values, "slow", worst), at_corner(values, "fast", worst)]
-        lines += [f"   * - {about} ({name})", f"     - {limit}", *[f"     - {cell}" for cell in cells],
-                  f"     - {units.get(name, '')}", f"     - {SOURCES.get(bench, TRANSISTORS)}"]
+            corners = corner_values(values, bounds)
+            unknown = set(corners) - set(CORNERS)
+            if unknown:
+                raise TableError(f"row {name}: values at {', '.join(sorted(unknown))}, not a corner of the table")
+            every = list(corners.values())
+            cells = [number(min(every)), cell(corners, "typ"), number(max(every)), cell(corners, "slow"),
+                     cell(corners, "fast")]
+        label = f"{about} ({name})" if bench not in SOURCES else f"{about} ({name}, {SOURCES[bench]})"
+        lines += [f"   * - {label}", f"     - {limit}", *[f"     - {cell}" for cell in cells],
+                  f"     - {units.get(name, '')}"]
     return lines
 
 
-def rewrite(document, lines, run):
+def rewrite(document, lines, commit):
+    if not COMMIT.fullmatch(commit):
+        raise TableError(f"not a commit: {commit!r}")
     try:
         with open(document) as source:
             text = source.read()
@@ -96,7 +125,8 @@ def rewrite(document, lines, run):
     pattern = re.compile(rf"^{re.escape(BEGIN)}.*?^{re.escape(END)}$", re.M | re.S)
     if len(pattern.findall(text)) != 1:
         raise TableError(f"{document}: expected one pair of lines '{BEGIN}' and '{END}'")
-    block = "\n".join([f"{BEGIN} (written by benches/datasheet_table.py from {run})", "", *lines, "", END])
+    block = "\n".join([f"{BEGIN} (written by benches/datasheet_table.py from the signoff run on commit {commit})", "",
+                       SOURCE.format(commit=commit), "", *lines, "", END])
     with open(document, "w") as target:
         target.write(pattern.sub(lambda _: block, text))
 
@@ -106,14 +136,14 @@ def main(argv=None):
     parser.add_argument("values", help="spec/values.csv of the run")
     parser.add_argument("document", help="the datasheet, with the table's markers")
     parser.add_argument("--limits", action="append", required=True, help="files whose [[spec]] rows are listed")
-    parser.add_argument("--run", required=True, help="the run's name, as the table states it")
+    parser.add_argument("--commit", required=True, help="the commit that the run was made on")
     arguments = parser.parse_args(argv)
     try:
         rows, units = read_values(arguments.values)
         limits = {}
         for path in arguments.limits:
             limits.update(read_limits(path))
-        rewrite(arguments.document, table(rows, units, limits), arguments.run)
+        rewrite(arguments.document, table(rows, units, limits), arguments.commit)
     except TableError as error:
         print(f"datasheet_table: {error}", file=sys.stderr)
         return 1

@@ -41,6 +41,11 @@ LONG_COUNT = 4096
 LONG_BINS = {"10khz": 41, "250khz": 1025, "490khz": 2007}
 LONG_SWINGS = {"200mvpp": 0.1, "500mvpp": 0.25, "1000mvpp": 0.5}
 
+# the datasheet's sweeps, against frequency at 1.0 Vpp and against swing near 490 kHz
+SWEEP_BINS = [41, 101, 201, 401, 601, 801, 1025, 1201, 1401, 1601, 1801, 2007]
+SWEEP_SWINGS = [0.05, 0.1, 0.15, 0.25, 0.35, 0.5]
+SWEEP_BIN = 2007
+
 
 class BenchError(Exception):
     pass
@@ -239,6 +244,20 @@ def run_model(binary, folder, name, params_path, level, amplitude, frequency, co
     return values
 
 
+def sweep_points():
+    """(cycles, amplitude) of every point of the datasheet's two sweeps."""
+    return [(cycles, 0.5) for cycles in SWEEP_BINS] + [(SWEEP_BIN, amplitude) for amplitude in SWEEP_SWINGS]
+
+
+def record_name(cycles, amplitude):
+    """The long record's name where one has the same bin and swing, else the sweep point's own."""
+    for band, long_cycles in LONG_BINS.items():
+        for swing, long_amplitude in LONG_SWINGS.items():
+            if (cycles, amplitude) == (long_cycles, long_amplitude):
+                return f"long_{band}_{swing}"
+    return f"sweep_{cycles}_{round(2000 * amplitude)}mvpp"
+
+
 # pd released 12.5 ns before each of 16 clk_seq rises, a whole clk period of phases
 WAKE_RELEASES = [31.25e-9 + 62.5e-9 * (16 + k) - 12.5e-9 for k in range(16)]
 WAKE_STOP = 10e-6
@@ -338,6 +357,13 @@ def measure(root, folder, corner, simulator):
             print(f"model: {name}: hd2 {hd2_long:.2f} dB, hd3 {hd3_long:.2f} dB")
     figures += long_figures
     figures.append(("sfdr_long_db", worst(long_figures)))
+
+    # the sweep points that no long record holds, kept for the datasheet's curves
+    for cycles, amplitude in sweep_points():
+        name = record_name(cycles, amplitude)
+        if name.startswith("sweep_"):
+            values = run_model(binary, folder, name, params_path, 0.6, amplitude, cycles * 1e6 / LONG_COUNT, LONG_COUNT)
+            print(f"model: {name}: sfdr {sfdr_fft.spectrum(values, cycles)[0]:.2f} dB")
     figures.append(("wake_us", 1e6 * model_wake(binary, folder, params_path)))
 
     if transistors is not None:

@@ -29,14 +29,15 @@ def spec_folder(run, bench, corner):
     return folder
 
 
-def save(figure, path):
+def save(figure, path, commit):
     figure.tight_layout()
+    figure.text(0.995, 0.005, f"signoff run on commit {commit}", ha="right", va="bottom", fontsize=6, color="0.4")
     figure.savefig(path, dpi=DPI)
     plt.close(figure)
     print(f"wrote {path}")
 
 
-def ron_curves(run, out):
+def ron_curves(run):
     figure, axis = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
         table = np.loadtxt(os.path.join(spec_folder(run, "ron", corner), "ron.txt"), skiprows=1)
@@ -46,7 +47,7 @@ def ron_curves(run, out):
     axis.set_title("Ron against the input, code 8, extracted core, op-amp and R2")
     axis.legend(fontsize=8)
     axis.grid(alpha=0.3)
-    save(figure, os.path.join(out, "ron_corners.png"))
+    return figure
 
 
 def worst_wake_case(folder):
@@ -61,7 +62,7 @@ def worst_wake_case(folder):
     return name, release
 
 
-def wakeup_curve(run, out, corner="typ"):
+def wakeup_curve(run, corner="typ"):
     folder = spec_folder(run, "wakeup", corner)
     name, release = worst_wake_case(folder)
     case = wakeup_settle.read_case(os.path.join(folder, name + ".txt"))
@@ -80,7 +81,7 @@ def wakeup_curve(run, out, corner="typ"):
     axis.set_ylabel("voltage (V)")
     axis.set_title(f"wake-up at {corner}, case {name[5:]}: flagged fall, settled at {wake * 1e6:.3f} us")
     axis.legend(fontsize=8, loc="upper left")
-    save(figure, os.path.join(out, "wakeup.png"))
+    return figure
 
 
 def spectrum_db(samples):
@@ -90,7 +91,7 @@ def spectrum_db(samples):
     return 20 * np.log10(np.maximum(magnitude / np.max(magnitude), 1e-12))
 
 
-def spectra(run, out):
+def spectra(run):
     folder = spec_folder(run, "sfdr", "typ")
     times, values = sfdr_fft.read_record(os.path.join(folder, "vout.txt"))
     record = model_run.RECORD
@@ -110,61 +111,65 @@ def spectra(run, out):
     axes[0].set_ylabel("dB below the carrier")
     axes[0].set_ylim(-160, 5)
     figure.suptitle("output spectrum at typical, 1.0 Vpp, 1 MS/s", fontsize=10)
-    save(figure, os.path.join(out, "spectrum_typ.png"))
+    return figure
 
 
-# the sweeps rerun the model's own testbench of the run with each corner's fitted parameters
-SWEEP_BINS = [41, 101, 201, 401, 601, 801, 1025, 1201, 1401, 1601, 1801, 2007]
-SWEEP_SWINGS = [0.05, 0.1, 0.15, 0.25, 0.35, 0.5]
-SWEEP_BIN = 2007
-
-
-def sweep(run, work, corner, bins, amplitudes):
-    folder = os.path.abspath(spec_folder(run, "model", corner))
-    binary = os.path.join(folder, "model_tb.vvp")
-    params = os.path.join(folder, "model_params.txt")
-    target = os.path.abspath(os.path.join(work, corner))
-    os.makedirs(target, exist_ok=True)
+def sweep(run, corner, points):
+    """SFDR of the model bench's own records at each (cycles, amplitude) point."""
+    folder = spec_folder(run, "model", corner)
     figures = []
-    for cycles, amplitude in zip(bins, amplitudes):
-        name = f"sweep_{cycles}_{round(2000 * amplitude)}mvpp"
-        values = model_run.run_model(binary, target, name, params, 0.6, amplitude,
-                                     cycles * 1e6 / model_run.LONG_COUNT, model_run.LONG_COUNT)
+    for cycles, amplitude in points:
+        path = os.path.join(folder, f"model_{model_run.record_name(cycles, amplitude)}.txt")
+        _, values = sfdr_fft.read_record(path)
+        if len(values) != model_run.LONG_COUNT:
+            raise sfdr_fft.RecordError(f"{path} has {len(values)} samples, not {model_run.LONG_COUNT}")
         figures.append(sfdr_fft.spectrum(values, cycles)[0])
     return figures
 
 
-def sfdr_sweeps(run, out, work="build/datasheet"):
+def sfdr_sweeps(run):
     figure, axes = plt.subplots(1, 2, figsize=(SIZE[0], SIZE[1] * 1.1), sharey=True)
+    by_frequency = [(cycles, 0.5) for cycles in model_run.SWEEP_BINS]
+    by_swing = [(model_run.SWEEP_BIN, amplitude) for amplitude in model_run.SWEEP_SWINGS]
     for corner in CORNERS:
-        by_frequency = sweep(run, work, corner, SWEEP_BINS, [0.5] * len(SWEEP_BINS))
-        by_swing = sweep(run, work, corner, [SWEEP_BIN] * len(SWEEP_SWINGS), SWEEP_SWINGS)
-        axes[0].plot([cycles * 1e3 / model_run.LONG_COUNT for cycles in SWEEP_BINS], by_frequency,
+        axes[0].plot([cycles * 1e3 / model_run.LONG_COUNT for cycles, _ in by_frequency], sweep(run, corner, by_frequency),
                      marker="o", markersize=3, label=corner)
-        axes[1].plot([2 * amplitude for amplitude in SWEEP_SWINGS], by_swing, marker="o", markersize=3,
-                     label=corner)
+        axes[1].plot([2 * amplitude for _, amplitude in by_swing], sweep(run, corner, by_swing), marker="o",
+                     markersize=3, label=corner)
     axes[0].set_xlabel("input frequency (kHz), 1.0 Vpp")
-    axes[1].set_xlabel(f"input swing (Vpp), {SWEEP_BIN * 1e3 / model_run.LONG_COUNT:.1f} kHz")
+    axes[1].set_xlabel(f"input swing (Vpp), {model_run.SWEEP_BIN * 1e3 / model_run.LONG_COUNT:.1f} kHz")
     axes[0].set_ylabel("SFDR (dB)")
     for axis in axes:
         axis.axhline(66, color="tab:red", linestyle="--", linewidth=0.8)
         axis.grid(alpha=0.3)
     axes[1].legend(fontsize=8)
     figure.suptitle("SFDR of the model, 4096 samples at 1 MS/s", fontsize=10)
-    save(figure, os.path.join(out, "sfdr_model.png"))
+    return figure
 
 
-PLOTS = {"ron": ron_curves, "wakeup": wakeup_curve, "spectrum": spectra, "sfdr": sfdr_sweeps}
+PLOTS = {"ron": (ron_curves, "ron_corners.png"), "wakeup": (wakeup_curve, "wakeup.png"),
+         "spectrum": (spectra, "spectrum_typ.png"), "sfdr": (sfdr_sweeps, "sfdr_model.png")}
+COMMIT = re.compile(r"[0-9a-f]{7,40}(-dirty)?")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="the run's folder, for example build/signoff/grulla")
     parser.add_argument("out", help="folder for the pictures")
+    parser.add_argument("--commit", required=True, help="the commit that the run was made on, stamped on each picture")
     parser.add_argument("--only", choices=sorted(PLOTS), action="append", help="draw only these")
     arguments = parser.parse_args(argv)
+    if not COMMIT.fullmatch(arguments.commit):
+        print(f"plot_datasheet: not a commit: {arguments.commit!r}", file=sys.stderr)
+        return 1
     for name in arguments.only or PLOTS:
-        PLOTS[name](arguments.run, arguments.out)
+        draw, file_name = PLOTS[name]
+        try:
+            figure = draw(arguments.run)
+        except (OSError, ValueError, sfdr_fft.RecordError, wakeup_settle.WakeError) as error:
+            print(f"plot_datasheet: {name}: {error}", file=sys.stderr)
+            return 1
+        save(figure, os.path.join(arguments.out, file_name), arguments.commit)
     return 0
 
 
