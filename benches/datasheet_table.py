@@ -47,7 +47,7 @@ def read_values(path):
 
 
 def read_limits(path):
-    """{row: (about, limit text, bench, bounds)} of the [[spec]] rows of a limits or configuration file, in its order."""
+    """{row: (about, limit text, bench, bounds, unit)} of the [[spec]] rows of a limits or configuration file, in its order."""
     try:
         with open(path, "rb") as source:
             specs = tomllib.load(source).get("spec", [])
@@ -63,7 +63,8 @@ def read_limits(path):
             raise TableError(f"{path}: row {name} has neither min nor max")
         words = [f"{word} {spec[key]:g}" for key, word in (("min", "at least"), ("max", "at most")) if key in spec]
         stretch = " (stretch)" if spec.get("stretch") else ""
-        limits[name] = (spec.get("about", ""), ", ".join(words) + stretch, figure.split(".")[0], bounds)
+        limits[name] = (spec.get("about", ""), ", ".join(words) + stretch, figure.split(".")[0], bounds,
+                        spec.get("unit", ""))
     return limits
 
 
@@ -89,14 +90,14 @@ def corner_values(values, bounds):
     return {corner: worst(samples, bounds) for corner, samples in found.items()}
 
 
-def cell(corners, corner):
+def corner_cell(corners, corner):
     return number(corners[corner]) if corner in corners else ""
 
 
 def table(rows, units, limits):
     header = ["Row", "Limit", "Min", "Typ", "Max", "Slow", "Fast", "Unit"]
     lines = [".. list-table::", "   :header-rows: 1", "", f"   * - {header[0]}", *[f"     - {name}" for name in header[1:]]]
-    for name, (about, limit, bench, bounds) in limits.items():
+    for name, (about, limit, bench, bounds, unit) in limits.items():
         values = rows.get(name)
         if not values:
             cells = ["not measured"] + [""] * 4
@@ -106,11 +107,11 @@ def table(rows, units, limits):
             if unknown:
                 raise TableError(f"row {name}: values at {', '.join(sorted(unknown))}, not a corner of the table")
             every = list(corners.values())
-            cells = [number(min(every)), cell(corners, "typ"), number(max(every)), cell(corners, "slow"),
-                     cell(corners, "fast")]
+            cells = [number(min(every)), corner_cell(corners, "typ"), number(max(every)),
+                     corner_cell(corners, "slow"), corner_cell(corners, "fast")]
         label = f"{about} ({name})" if bench not in SOURCES else f"{about} ({name}, {SOURCES[bench]})"
         lines += [f"   * - {label}", f"     - {limit}", *[f"     - {cell}" for cell in cells],
-                  f"     - {units.get(name, '')}"]
+                  f"     - {units.get(name) or unit}"]
     return lines
 
 

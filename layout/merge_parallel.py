@@ -155,6 +155,9 @@ def mend_junctions(fingers, drawn):
             total[0] += finger["junction"][area]
             total[1] += finger["junction"][perimeter]
 
+    for key in drawn:
+        if key not in known and key not in shorted:
+            raise NetlistError(f"the layout has {key[1]} diffusion on net {key[0]}, and the netlist none")
     for key, (area, perimeter) in known.items():
         if key in drawn and key not in shorted:
             for extracted, measured in ((area, drawn[key][0]), (perimeter, drawn[key][1])):

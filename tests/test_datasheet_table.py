@@ -99,7 +99,11 @@ def test_row_without_bounds_fails(tmp_path):
 def test_row_without_values_is_not_measured(tmp_path):
     argv = write(tmp_path, "gain,typ,70,dB,x\n")
     assert datasheet_table.main(argv) == 0
-    assert cells((tmp_path / "sheet.rst").read_text(), "leakage (leak, model)")[1] == "not measured"
+    assert cells((tmp_path / "sheet.rst").read_text(), "leakage (leak, model)")[1:] == ["not measured", "", "", "", "",
+                                                                                      ""]
+    argv = write(tmp_path, "leak,typ,3,nA,x\n")
+    assert datasheet_table.main(argv) == 0
+    assert cells((tmp_path / "sheet.rst").read_text(), "gain (gain)")[1:] == ["not measured", "", "", "", "", "dB"]
 
 
 def test_garbled_value_fails(tmp_path):

@@ -131,6 +131,11 @@ def test_drawn_diffusion_that_disagrees_fails(drawn):
         merge_parallel.merge(lines(SHORTED), drawn)
 
 
+def test_drawn_net_missing_from_the_netlist_fails():
+    with pytest.raises(merge_parallel.NetlistError, match="netlist none"):
+        merge_parallel.merge(lines(SHORTED), {**DRAWN, ("a", "p"): (1e-12, 4e-6)})
+
+
 def test_zero_junction_between_two_nets_fails():
     with pytest.raises(merge_parallel.NetlistError, match="zero junction"):
         merge_parallel.merge(lines(SHORTED.replace("as=0.361p ps=2.28u", "as=0 ps=0")), DRAWN)
@@ -190,6 +195,7 @@ def test_merged_file_holds_the_drawn_junctions(tmp_path):
 X0 x g y vss sg13_hv_nmos ad=1p pd=5u as=0.5p ps=2.5u w=2u l=0.5u pre_layout=0
 X1 y g x vss sg13_hv_nmos ad=0.5p pd=2.5u as=0.5p ps=2.5u w=2u l=0.5u pre_layout=0
 X2 x vss x vss sg13_hv_nmos ad=0.5p pd=2.5u as=0 ps=0 w=2u l=0.5u pre_layout=0
+X3 z g w well sg13_hv_pmos ad=0.5p pd=3u as=0.5p ps=3u w=1u l=0.5u pre_layout=0
 .ends
 """)
     out = tmp_path / "merged.spice"
