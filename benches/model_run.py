@@ -364,6 +364,7 @@ def measure(root, folder, corner, simulator):
         if name.startswith("sweep_"):
             values = run_model(binary, folder, name, params_path, 0.6, amplitude, cycles * 1e6 / LONG_COUNT, LONG_COUNT)
             print(f"model: {name}: sfdr {sfdr_fft.spectrum(values, cycles)[0]:.2f} dB")
+
     figures.append(("wake_us", 1e6 * model_wake(binary, folder, params_path)))
 
     if transistors is not None:

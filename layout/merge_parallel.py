@@ -7,9 +7,10 @@ one model, one set of instance parameters and the same nets (drain and source ei
 become one instance with m = the count and the mean junction areas and perimeters, so the total
 junction of each net is kept. Series resistor units are left alone.
 
-A finger whose drain and source are one net gets only one side's diffusion from Magic, and the
-node's metal area or zero on the other, which the kit's model replaces with its own estimate. The
-junctions of such a net are taken from the drawn diffusion of the layout instead.
+A finger whose drain and source are one net gets only one side's diffusion from Magic. Its other
+side carries the node's Metal1 area on the first such finger and zero on the rest, where the kit's
+model then estimates both junctions itself. Such a net gets the drawn diffusion of the layout,
+less what its other fingers carry, shared among those fingers.
 """
 
 import argparse
