@@ -235,3 +235,28 @@ Synthesis hang under CI
    The first CI run of the flow stopped in synthesis for good: yosys reuses one yosys-abc process
    over a pipe and waits for its readline prompt, which never arrives when TERM is unset or dumb.
    The flow bench now runs the flow with TERM set to xterm.
+
+Layout tools
+------------
+
+Merged fingers lost pre_layout=0
+   The finger merge wrote back only the junctions, w, l and m, so the kit's model added its own
+   overlap estimate on top of the extracted wiring (M1's gate-drain capacitance 11.36 fF in place
+   of 6.45 fF, gate-loop phase margin 59.2 in place of 63.3 degrees at slow). The merge now groups
+   on every other instance parameter and writes each one out.
+
+Hold-node junction three times the drawn diffusion
+   Magic gives a finger whose drain and source are one net only one side's diffusion, writes the
+   node's Metal1 area and perimeter on the other side of the first such finger and zero on the
+   rest. On vh that put 29.256 um² of Metal1 into one MD finger's source area, and the kit's model
+   computed its own junctions for the fingers with zero, 41.2 um² in all against 14.29 um² drawn
+   (about 23 fF at 0.6 V, 1.2% of the hold capacitor). The merge now measures the drawn source and
+   drain diffusion of each labelled net in the GDS, gives the shorted fingers what the others
+   leave of it, and fails where Magic's totals differ from the drawing.
+
+Wide-line spacing check blind beside a wide line
+   KLayout's separation check shields a pair by default, so two 0.5 um Metal2 lines 0.22 um apart
+   and two 10.5 um Metal1 plates 0.40 um apart passed. The check now runs with shielding off and
+   counts each gap once. The drawn blocks have no violation with it: the closest wide pairs are
+   0.30 um in the core and 0.40 um in the op-amp, both on Metal2 under the 10 um width and run of
+   the 0.6 um rule.
