@@ -5,6 +5,10 @@ Each make target of the runs outside CI appends its rows here through ``benches/
 row for each corner and check, failures included. The figure is judged against the limit written
 in the check, which is the specification's limit where the specification has one.
 
+The dac-timing rows are no make target. Each is one ``signoff sim`` of the bench at typical on the
+commit named, timed before the converter's switched DAC was adopted as the load, with four such runs
+sharing the 8-core machine with other work. The CPU minutes are the user time of each command.
+
 .. list-table::
    :header-rows: 1
    :widths: 12 10 14 12 40 12
@@ -290,4 +294,28 @@ in the check, which is the specification's limit where the specification has one
      - noise
      - typ
      - ``noise.snr_db``: 60.57
+     - no limit
+   * - 2026-12-25
+     - 02ac906
+     - dac-timing
+     - typ
+     - ``sfdr`` into the plain 2 pF capacitor: 14.5 CPU minutes, 136,792 time points, sfdr_db 79.74
+     - no limit
+   * - 2026-12-25
+     - f4af2ee
+     - dac-timing
+     - typ
+     - ``sfdr`` into the switched DAC: 16.9 CPU minutes, 156,031 time points, sfdr_db 79.75, SFDR of the DAC plate 79.73
+     - no limit
+   * - 2026-12-25
+     - 901cd17
+     - dac-timing
+     - typ
+     - ``wakeup``, six cases, plain capacitor: 9.9 CPU minutes, 15,674 time points in the first 1.1 V case, wake_us 1.881
+     - no limit
+   * - 2026-12-25
+     - 1663981
+     - dac-timing
+     - typ
+     - ``wakeup``, six cases, switched DAC: 11.3 CPU minutes, 17,303 time points in the first 1.1 V case, wake_us 1.893
      - no limit
