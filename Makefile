@@ -7,7 +7,7 @@ LAYOUTS := grulla_core grulla_opamp grulla_r2
 GDS := $(LAYOUTS:%=build/gds/%.gds)
 MERGED := $(LAYOUTS:%=build/merged/%.spice)
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
-BENCHES := sfdr pedestal ron ron_trim loop buffer wakeup pd active model logic flow
+BENCHES := sfdr pedestal ron ron_trim loop buffer edge wakeup pd active model logic flow
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typ
 RUNS := benches/outside_ci.toml
