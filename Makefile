@@ -1,7 +1,7 @@
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := grulla_bias grulla_opamp grulla_core grulla_r2 grulla_hold grulla_buffer grulla_clkgen grulla_levelshift
+CELLS := grulla_bias grulla_opamp grulla_core grulla_r2 grulla_hold grulla_buffer grulla_clkgen grulla_levelshift grulla_clkshift
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := grulla_core grulla_opamp grulla_r2
 GDS := $(LAYOUTS:%=build/gds/%.gds)

@@ -11,7 +11,7 @@ vddd vddd 0 {vddd + vddd_step}
 vclk_en clk_en 0 {vddd + vddd_step}
 vforce force_track 0 0
 xgate clk_core clk clk_en force_track vddd 0 sg13g2_a21o_1
-xls_clk clk_core clk_a clk_a_b vddd vdda 0 grulla_levelshift
+xls_clk clk_core clk_a clk_a_b vddd vdda 0 grulla_clkshift
 xclkgen clk_a trk trk_b hld dp dp_b dpd vdda 0 grulla_clkgen
 xw_trk trk 0 cparasitic c=12f
 xw_trk_b trk_b 0 cparasitic c=12f

@@ -7,7 +7,7 @@ vclose vgo vg 0
 * clk from the kit buffer on vddd through its level shifter, as in the macro
 .include $ROOT/benches/clk_sine.inc
 vddd vddd 0 {vddd}
-xls_clk clk clk_a clk_a_b vddd vdda 0 grulla_levelshift
+xls_clk clk clk_a clk_a_b vddd vdda 0 grulla_clkshift
 xclkgen clk_a trk trk_b hld dp dp_b dpd vdda 0 grulla_clkgen
 xw_trk trk 0 cparasitic c=12f
 xw_trk_b trk_b 0 cparasitic c=12f

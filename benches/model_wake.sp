@@ -17,7 +17,7 @@ xgate clk_core clk clk_en force_track vddd 0 sg13g2_a21o_1
 xls_bias bias_en en_bias en_bias_b vddd vdda 0 grulla_levelshift
 xls_amp amp_en en_amp en_amp_b vddd vdda 0 grulla_levelshift
 xls_loop loop_en loop_on vg_off vddd vdda 0 grulla_levelshift
-xls_clk clk_core clk_a clk_a_b vddd vdda 0 grulla_levelshift
+xls_clk clk_core clk_a clk_a_b vddd vdda 0 grulla_clkshift
 xls_trim0 trim0 t0 t0_b vddd vdda 0 grulla_levelshift
 xls_trim1 trim1 t1 t1_b vddd vdda 0 grulla_levelshift
 xls_trim2 trim2 t2 t2_b vddd vdda 0 grulla_levelshift
