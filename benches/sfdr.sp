@@ -5,6 +5,7 @@ sfdr: whole sampler, 64 coherent samples of 484.375 kHz at 1 MS/s
 .include $ROOT/spice/grulla_sampler.spice
 .include $ROOT/benches/trim.inc
 .include $ROOT/benches/sampler.inc
+.include $ROOT/benches/plain_load.inc
 .include $ROOT/benches/clk_sine.inc
 * rshunt gives floating power-down nodes a path to ground; it adds under 2 nA
 .options reltol=1e-5 method=gear rshunt=1e12
