@@ -16,7 +16,7 @@ START = mkdir -p build/runs && git describe --always --dirty > build/runs/$@.com
 CROSSINGS := slow_hot,fast_cold,fast_hot_low,slow_bcs,fast_wcs
 
 .PHONY: all netlists rtl gds merged rules layout-plots test check signoff plot clean $(BENCHES)
-.PHONY: crossings sfdr-reltol wakeup-phases power-up vddd-off pd-pulse noise datasheet-plots
+.PHONY: crossings sfdr-reltol ripple wakeup-phases power-up vddd-off pd-pulse noise datasheet-plots
 
 all: netlists rtl gds merged
 
@@ -107,6 +107,19 @@ sfdr-reltol: all build/runs/sfdr_reltol.sp
 	$(START)
 	-signoff sim $(RUNS) sfdr sfdr_reltol --corner typ -j 2 --out build/runs/$@ | tee build/runs/$@.log
 	$(RECORD) build/runs/$@.log --run $@ --check "|sfdr.sfdr_db - sfdr_reltol.sfdr_db| < 1"
+
+# sfdr at slow with 30 mV peak at 109.375 kHz on one supply, a deck for each supply
+build/runs/sfdr_ripple_%.sp: benches/sfdr.sp
+	@mkdir -p build/runs
+	sed -e '1s/^sfdr:/sfdr with 30 mV ripple on $*:/' \
+	  -e '/^\.include .*benches\/sampler\.inc$$/a .param $*_ripple_peak = 30m' $< > $@
+	grep -q "^\.param $*_ripple_peak = 30m" $@
+
+ripple: all build/runs/sfdr_ripple_vddd.sp build/runs/sfdr_ripple_vdda.sp
+	$(START)
+	-signoff sim $(RUNS) sfdr_ripple_vddd sfdr_ripple_vdda --corner slow -j 2 --out build/runs/$@ | tee build/runs/$@.log
+	$(RECORD) build/runs/$@.log --run $@ --check "sfdr_ripple_vddd.sfdr_db >= 66" \
+	  --check "sfdr_ripple_vdda.sfdr_db >= 66"
 
 wakeup-phases: all
 	$(START)

@@ -1,9 +1,10 @@
 * the whole sampler in its bench: 50 ohm source, bias current and trim pins; the deck adds the load
 * the deck sets vin_dc, vin_amp, fin, vin_phase (degrees), t_pd, clk_delay and seq_pulses, and includes the top level and trim.inc
-* a deck that sets t_vdda, vddd_on or t_pulse does so after this file
+* a deck that sets t_vdda, vddd_on, t_pulse or a ripple does so after this file
 
-* defaults: vdda 0.1 us after vddd, the core supply on, no second pd pulse
+* defaults: vdda 0.1 us after vddd, the core supply on, no second pd pulse, no supply ripple
 .param t_vdda = 0.1u vddd_on = 1 t_pulse = 1
+.param vdda_ripple_peak = 0 vddd_ripple_peak = 0 ripple_frequency = 109.375k
 
 xdut vin vout ibias clk clk_seq pd trim0 trim1 trim2 trim3 ready vdda vddd 0 grulla_sampler
 
@@ -12,10 +13,12 @@ xdut vin vout ibias clk clk_seq pd trim0 trim1 trim2 trim3 ready vdda vddd 0 gru
 * from zero with uic: the whole circuit's operating point does not converge (see the failures)
 * supplies through their pad and bond-wire resistance, decoupled on chip; an ideal source straight
 * on the switching std cells stops the transient with a time step too small
-vdda vdda_pad 0 pwl(0 0 {t_vdda} 0 {t_vdda + 0.1u} {vdd})
+vdda vdda_ramp 0 pwl(0 0 {t_vdda} 0 {t_vdda + 0.1u} {vdd})
+vdda_ripple vdda_pad vdda_ramp sin(0 {vdda_ripple_peak} {ripple_frequency})
 rdda vdda_pad vdda 0.5
 xdecap_a vdda 0 cap_cmim w=40e-6 l=40e-6 m=1
-vddd vddd_pad 0 pwl(0 0 0.1u {vddd*vddd_on})
+vddd vddd_ramp 0 pwl(0 0 0.1u {vddd*vddd_on})
+vddd_ripple vddd_pad vddd_ramp sin(0 {vddd_ripple_peak} {ripple_frequency})
 rddd vddd_pad vddd 0.5
 xdecap_d vddd 0 cap_cmim w=40e-6 l=40e-6 m=1
 iibias 0 ibias 10u
