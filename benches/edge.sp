@@ -35,6 +35,7 @@ let overdrive = v(xcore.g1) - v(vin)
 let clk_level = v(clk) - 0.5*vecmax(v(clk_src))
 meas tran low_up trig clk_level val=0 fall=1 td=2.5u targ overdrive val=0.7 fall=1 td=2.5u
 meas tran high_up trig clk_level val=0 fall=1 td=3.5u targ overdrive val=0.7 fall=1 td=3.5u
+* reset drops the first run's vectors, so its delays are kept as variables
 let low_ps = low_up*1e12
 let high_ps = high_up*1e12
 set low_first = $&low_ps
