@@ -1,13 +1,13 @@
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := grulla_bias grulla_opamp grulla_core grulla_r2 grulla_hold grulla_buffer grulla_clkgen grulla_levelshift
+CELLS := grulla_bias grulla_opamp grulla_core grulla_r2 grulla_hold grulla_buffer grulla_clkgen grulla_levelshift grulla_clkshift
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := grulla_core grulla_opamp grulla_r2
 GDS := $(LAYOUTS:%=build/gds/%.gds)
 MERGED := $(LAYOUTS:%=build/merged/%.spice)
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
-BENCHES := sfdr pedestal ron ron_trim loop buffer wakeup pd active model logic flow
+BENCHES := sfdr pedestal ron ron_trim loop buffer edge wakeup pd active model logic flow
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typ
 RUNS := benches/outside_ci.toml
@@ -16,7 +16,7 @@ START = mkdir -p build/runs && git describe --always --dirty > build/runs/$@.com
 CROSSINGS := slow_hot,fast_cold,fast_hot_low,slow_bcs,fast_wcs
 
 .PHONY: all netlists rtl gds merged rules layout-plots test check signoff plot clean $(BENCHES)
-.PHONY: crossings sfdr-reltol wakeup-phases power-up vddd-off pd-pulse noise datasheet datasheet-plots
+.PHONY: crossings sfdr-reltol ripple wakeup-phases power-up vddd-off pd-pulse noise datasheet datasheet-plots
 
 all: netlists rtl gds merged
 
@@ -112,6 +112,19 @@ sfdr-reltol: all build/runs/sfdr_reltol.sp
 	$(START)
 	-signoff sim $(RUNS) sfdr sfdr_reltol --corner typ -j 2 --out build/runs/$@ | tee build/runs/$@.log
 	$(RECORD) build/runs/$@.log --run $@ --check "|sfdr.sfdr_db - sfdr_reltol.sfdr_db| < 1"
+
+# sfdr at slow with 30 mV peak at 109.375 kHz on one supply, a deck for each supply
+build/runs/sfdr_ripple_%.sp: benches/sfdr.sp
+	@mkdir -p build/runs
+	sed -e '1s/^sfdr:/sfdr with 30 mV ripple on $*:/' \
+	  -e '/^\.include .*benches\/sampler\.inc$$/a .param $*_ripple_peak = 30m' $< > $@
+	grep -q "^\.param $*_ripple_peak = 30m" $@
+
+ripple: all build/runs/sfdr_ripple_vddd.sp build/runs/sfdr_ripple_vdda.sp
+	$(START)
+	-signoff sim $(RUNS) sfdr_ripple_vddd sfdr_ripple_vdda --corner slow -j 2 --out build/runs/$@ | tee build/runs/$@.log
+	$(RECORD) build/runs/$@.log --run $@ --check "sfdr_ripple_vddd.sfdr_db >= 66" \
+	  --check "sfdr_ripple_vdda.sfdr_db >= 66"
 
 wakeup-phases: all
 	$(START)
