@@ -260,3 +260,32 @@ Wide-line spacing check blind beside a wide line
    counts each gap once. The drawn blocks have no violation with it: the closest wide pairs are
    0.30 um in the core and 0.40 um in the op-amp, both on Metal2 under the 10 um width and run of
    the 0.6 um rule.
+
+Hold edge and the core supply
+-----------------------------
+
+Hold edge moved 11.2 ps per mV of vddd at slow
+   The clock shared the enables' level shifter, whose latch node is pulled down by an sg13_hv nMOS
+   with about 0.27 V of overdrive at 1.08 V against a cross-coupled pMOS and two 37.5 fF power-up
+   capacitors, so its delay followed vddd. The clock now has a shifter of its own
+   (grulla_clkshift) with no latch and no capacitors, in which the hold edge is the turn-off of
+   the input device rather than its pull-down: 0.56 ps/mV at slow.
+
+Edge bench read 30% high with the sine-squared clock
+   The first edge bench drove the clock gate from the sfdr bench's sine squared by a kit buffer,
+   whose edges take 2.6 ns at slow, and the gate's input threshold moves with vddd against such
+   an edge. The bench now drives clk from a pulse source with 0.1 ns edges through 50 ohm, as the
+   wakeup bench does, so it measures the clock path itself.
+
+Edge shift below the resolution of meas
+   A meas in the control section keeps an instant rounded to 1 ps at 3 us, and a reset drops the
+   first run's vectors. Each edge is now measured as its delay from clk's fall, and the first
+   run's delays are kept as variables.
+
+Benches
+-------
+
+sfdr bench left without a load
+   Moving the 2 pF load out of the sampler's bench include left the sfdr deck with no load on
+   vout for one commit. It was found before any run of that commit was recorded, and the deck now
+   includes the converter's switched DAC.
