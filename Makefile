@@ -7,7 +7,7 @@ LAYOUTS := grulla_core grulla_opamp grulla_r2
 GDS := $(LAYOUTS:%=build/gds/%.gds)
 MERGED := $(LAYOUTS:%=build/merged/%.spice)
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
-BENCHES := sfdr pedestal ron ron_trim loop buffer wakeup pd active model logic flow
+BENCHES := sfdr pedestal ron ron_trim loop buffer kick wakeup pd active model logic flow
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typ
 RUNS := benches/outside_ci.toml
@@ -128,7 +128,8 @@ pd-pulse: all
 	-signoff sim $(RUNS) pd_pulse --corner typ --out build/runs/$@ | tee build/runs/$@.log
 	$(RECORD) build/runs/$@.log --run $@ --check "pd_pulse.pd_pulse_failures <= 0" --check "pd_pulse.wake_us <= 2"
 
-# the sampled-output noise is an estimate from .noise, and gates nothing
+# the sampled-output noise, an estimate from .noise; CI judges it as row noise_uv, and this target
+# records its parts at every corner
 noise: all
 	$(START)
 	-signoff sim $(RUNS) noise --corner typ,slow,fast -j 3 --out build/runs/$@ | tee build/runs/$@.log

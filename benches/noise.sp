@@ -1,4 +1,8 @@
-noise: sampled-output noise estimate from .noise, track-mode hold node and the buffer alone
+noise: an estimate of the held sample's noise from .noise, track-mode hold node and the buffer alone
+* This is an estimate from small-signal .noise, not a simulation of the sampled noise: ngspice has
+* no periodic noise analysis, so the clocked circuit is taken in two fixed states and added in power.
+* The kit's rppd (r3_cmc) resistors make thermal noise in .noise; ngspice's per-device list
+* (a summary count on the noise line) shows their 'body thermal noise' parts.
 .include $ROOT/benches/trim.inc
 .include $ROOT/benches/gate_loop.inc
 
@@ -37,7 +41,7 @@ let buffer_uv = 1e6*onoise_total
 let vh_uv = $vh_value
 let total_uv = sqrt(vh_uv^2 + buffer_uv^2)
 let snr = 20*log10(0.5/sqrt(2)/(total_uv*1e-6))
-echo "track-mode hold node: $&vh_uv uV rms, buffer: $&buffer_uv uV rms"
+echo "estimate from .noise: track-mode hold node $&vh_uv uV rms, buffer on a held level $&buffer_uv uV rms"
 echo "vh_noise_uv = $&vh_uv"
 echo "buffer_noise_uv = $&buffer_uv"
 echo "noise_uv = $&total_uv"
