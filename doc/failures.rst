@@ -46,6 +46,50 @@ Slow falling slew at the slow corner
    The gate-drain capacitance of the wide sink pulled its bias node down on a falling step, and a
    4 uA diode could not hold it (9.2 V/us). The bias leg now carries 10 uA.
 
+Low-noise buffer
+----------------
+
+The failures met while redesigning the buffer for the noise row, each on the schematic with the
+noise bench's own deck.
+
+Noise read at the wrong level while sizing
+   The sizing script took the integrated noise of the first of three levels (0.1 V) for all of
+   them, where the loop gain is lower and the noise near 115 uV at fast. The row's level (0.6 V)
+   read 175 uV with the first strong-inversion sizes. Each level's noise is now read right after
+   its own analysis.
+
+Fold sinks in triode with strong inversion
+   Sinks of 11/8 um left the folding nodes at 0.33 V against a 0.4 V saturation voltage. A longer
+   rppd in the cascode bias raised them, and then the input pair went into triode at 0.1 V in at
+   fast (HD2 of the DC transfer -68 dB). The pair's n-well moved from the tail to vdda, which lifts
+   its source-gate voltage by about 0.5 V, and the folding nodes now sit near 0.94 V above sinks
+   with 0.63 V of saturation voltage.
+
+Cascode pMOS in triode at fast
+   A strong-inversion top mirror needs 0.3 to 0.35 V of its own, and with the output pMOS's 0.57 V
+   of source-gate voltage at fast the cascode was left 0.08 V (loop gain 91 dB, HD2 -89 dB). The
+   output stage moved to 100 uA with a 64/0.5 um pMOS (0.82 V at typical), the cascodes widened to
+   40/1 um and R2 was set so that the mirror and its cascode each keep about 0.03 V at fast.
+
+Output sink in triode at 0.1 V out
+   A strong-inversion M16 has 0.2 to 0.24 V of saturation voltage, so at 0.1 V out it works as a
+   resistor and the second stage's gain falls near 2. With the first stage's cascodes saturated the
+   loop keeps 63 dB there at fast, and the DC transfer's HD2 stays near -99 dB at fast (the earlier
+   sheet's -100 dB). Widening M16 toward weak inversion bought up to 7 dB of HD2 for more noise.
+
+Nulling resistor and output stage above the plan's estimate
+   With Cc at 2.0 pF and 3.7 kohm in R3 the buffer read 175 uV at fast: R3 alone gave 75 uV
+   (its noise is near gm15·R3·kT/CL), and M15 and M16 about 50 uV each, with the kit's induced
+   gate noise adding about a third in power to each device's channel noise. Smaller R3 lowered the
+   margin and raised the peaking by as much as it saved. Cc went to 3.0 pF with a 37 uA tail
+   (12 V/us) and a 120/1.5 um pair (crossover 11 MHz), R3 to 1.6 kohm, and a 2 pF cap_cmim on the
+   output sink's line; the held sample reads 145 uV at fast, and the active current 354 uA.
+
+Output sink's line kicked by the DAC
+   The DAC's charge sharing moves vout by up to 0.8 V in 2 ns, and M16's gate-drain capacitance
+   (large in triode) kicked its bias line by 37 mV, which took 100 ns to return and held the
+   falling kick at 192 ns. The 2 pF on the line cut it to 136 to 141 ns.
+
 Whole circuit in ngspice
 ------------------------
 

@@ -151,7 +151,7 @@ own user CPU time at the end:
     make check
 
 `make BENCH CORNER=typ|slow|fast` runs any one bench (sfdr, pedestal, ron, ron_trim, loop, buffer,
-wakeup, pd, active, model) at one corner, and `make logic` and `make flow` run the sequencer's two
+kick, wakeup, pd, active, model) at one corner, and `make logic` and `make flow` run the sequencer's two
 benches. `make datasheet-plots RUN=build/signoff/grulla` draws the datasheet's curves from the run
 folders of a whole signoff run, and `benches/datasheet_table.py` writes the datasheet's table of
 rows from that run's `spec/values.csv`.
@@ -161,8 +161,8 @@ to `doc/runs.rst`: `crossings` (ron, loop, buffer, pedestal and pd at slow and 1
 -40 C, fast and 125 C at 3.0 V and 1.08 V, and each process with the opposite passives),
 `sfdr-reltol` (sfdr at typical at reltol 1e-6 beside 1e-5), `wakeup-phases` (all 16 clk_seq phases,
 1.1 V input, at slow), `power-up` (vdda 20 us after vddd), `vddd-off` and `pd-pulse` (pd raised for 200 ns in
-mid-hold) and `noise` (the estimate of the held sample's noise from `.noise`). Their corners and
-benches are in `benches/outside_ci.toml`.
+mid-hold) and `noise` (the parts of the held sample's noise estimate at every corner; CI judges
+the total as row noise_uv). Their corners and benches are in `benches/outside_ci.toml`.
 
 ## Benches
 
@@ -182,6 +182,15 @@ fit (`curvature_uv`) and the HD2 that its quadratic term gives for 1.0 Vpp (`hd2
 holds that HD2 equivalent at 72 dB or more at every corner (row pedestal_hd2). The loop bench
 prints each operating point before its AC runs and gives no figure unless it is the track or hold
 state meant.
+
+The buffer bench prints the phase margin by a Tian probe at 0.1, 0.6 and 1.1 V and the slew rate,
+20 to 80% of a 1 V step up and down into the 2 pF load, the worse of the two (row buffer_slew, at
+least 10 V/us). The kick bench drives the converter's switched DAC (`benches/dac_load.inc`) from
+the buffer alone at 0.1 and 1.1 V and prints the longest time from a closing of the DAC switch
+until vout stays within 0.5 LSB of its value 2 ns before the switch opens (row kick_ns, at most
+250 ns); the record holds closings after a reset of the plate to vss and to 1.2 V. The noise bench
+is an estimate from `.noise`: the track-mode noise of the hold node and the buffer's output noise
+on a held 0.6 V, added in power (row noise_uv, at most 150 uV).
 
 ## Model
 
