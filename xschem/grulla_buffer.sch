@@ -60,14 +60,14 @@ C {lab_pin.sym} -450 70 0 1 {name=l27 lab=vbo}
 C {lab_pin.sym} -450 130 0 1 {name=l28 lab=vss}
 T {2 pF, with m16's gate filters the line above 3 MHz and holds it through the dac kick} -420 90 0 0 0.2 0.2 {}
 T {input pair} 230 -250 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 250 -100 0 0 {name=M5 l=1.5u w=120u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 250 -100 0 0 {name=M5 l=0.75u w=60u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 230 -100 0 0 {name=l29 lab=inn}
 C {lab_pin.sym} 270 -130 0 1 {name=l30 lab=tail}
 C {lab_pin.sym} 270 -100 0 1 {name=l31 lab=vdda}
 C {lab_pin.sym} 270 -70 0 1 {name=l32 lab=foldl}
-T {gm 230 uS at 18.5 uA, 11 MHz into cc; n-well on vdda} 190 -192 0 0 0.2 0.2 {}
-T {lifts vsg by 0.5 V, saturated at 0.1 V in at fast} 190 -170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 -100 0 0 {name=M6 l=1.5u w=120u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {gm 237 uS at 18.5 uA, 12 MHz into cc; n-well on vdda lifts vsg 0.5 V,} 190 -192 0 0 0.2 0.2 {}
+T {saturated at 0.1 V in at fast; small area, 60 fF on vh (120/1.5 um: 230 fF)} 190 -170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -100 0 0 {name=M6 l=0.75u w=60u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 480 -100 0 0 {name=l33 lab=inp}
 C {lab_pin.sym} 520 -130 0 1 {name=l34 lab=tail}
 C {lab_pin.sym} 520 -100 0 1 {name=l35 lab=vdda}
