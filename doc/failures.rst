@@ -82,8 +82,16 @@ Nulling resistor and output stage above the plan's estimate
    (its noise is near gm15·R3·kT/CL), and M15 and M16 about 50 uV each, with the kit's induced
    gate noise adding about a third in power to each device's channel noise. Smaller R3 lowered the
    margin and raised the peaking by as much as it saved. Cc went to 3.0 pF with a 37 uA tail
-   (12 V/us) and a 120/1.5 um pair (crossover 11 MHz), R3 to 1.6 kohm, and a 2 pF cap_cmim on the
-   output sink's line; the held sample reads 145 uV at fast, and the active current 354 uA.
+   (12 V/us) and a wider input pair (crossover 11 MHz, which also lowers the loads' share of the
+   noise), R3 to 1.6 kohm, and a 2 pF cap_cmim on the output sink's line; the held sample reads
+   144 uV at fast, and the active current 354 uA.
+
+Hold node loaded by the input pair
+   With the n-well on vdda the pair's gate-to-well capacitance is no longer bootstrapped by the
+   tail, and the body effect lets the tail follow the input by less than one. A 120/1.5 um pair put
+   219 to 236 fF on vh, varying with the level, and the sfdr bench read 73.1 dB at fast (76.04 dB
+   with the earlier buffer), with HD2 and HD3 on vh itself. A 60/0.75 um pair with the same gm puts
+   59 to 64 fF there, and sfdr reads 76.17 dB at fast.
 
 Output sink's line kicked by the DAC
    The DAC's charge sharing moves vout by up to 0.8 V in 2 ns, and M16's gate-drain capacitance
