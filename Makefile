@@ -105,13 +105,17 @@ crossings: all
 
 build/runs/sfdr_reltol.sp: benches/sfdr.sp
 	@mkdir -p build/runs
-	sed 's/^\.options reltol=1e-5 /.options reltol=1e-6 /' $< > $@
+	sed -e 's/^\.options reltol=1e-5 /.options reltol=1e-6 /' -e 's/^tran 0.5n 68.05u 0 [0-9.]*n uic$$/tran 0.5n 68.05u 0 1n uic/' $< > $@
 	grep -q "reltol=1e-6" $@
+	grep -q "^tran 0.5n 68.05u 0 1n uic$$" $@
 
+# the reference at reltol 1e-6 and a 1 ns step limit beside the deck of CI, at every corner; a faster
+# solver setting in the deck stands only while it stays within 0.1 dB of the reference
 sfdr-reltol: all build/runs/sfdr_reltol.sp
 	$(START)
-	-signoff sim $(RUNS) sfdr sfdr_reltol --corner typ -j 2 --out build/runs/$@ | tee build/runs/$@.log
-	$(RECORD) build/runs/$@.log --run $@ --check "|sfdr.sfdr_db - sfdr_reltol.sfdr_db| < 1"
+	-signoff sim $(RUNS) sfdr sfdr_reltol --corner typ,slow,fast -j 6 --out build/runs/$@ | tee build/runs/$@.log
+	$(RECORD) build/runs/$@.log --run $@ --check "|sfdr.sfdr_db - sfdr_reltol.sfdr_db| < 1" \
+	  --check "|sfdr.sfdr_db - sfdr_reltol.sfdr_db| < 0.1"
 
 # sfdr at slow with 30 mV peak at 109.375 kHz on one supply, a deck for each supply
 build/runs/sfdr_ripple_%.sp: benches/sfdr.sp

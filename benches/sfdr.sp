@@ -15,7 +15,8 @@ set num_threads=1
 * ngspice cuts trtol to 1 when XSPICE devices are present; the default of 7 runs a quarter faster
 set xtrtol=7
 save vout vin ready vddd dac xdut.vg xdut.vh
-tran 0.5n 68.05u 0 1n uic
+* a 2 ns step limit is taken only while it moves sfdr by under 0.1 dB against reltol 1e-6 with 1 ns
+tran 0.5n 68.05u 0 2n uic
 * wall time and memory into the log
 rusage
 meas tran ready_level find v(ready) at=4.9u
