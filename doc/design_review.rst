@@ -2,8 +2,10 @@ Design review
 =============
 
 The plan was reviewed against the specification before design work started, and a second review of
-the plan followed. Every case below was worked by hand except the last, which the noise estimate's
-run found. The last column names the bench or run that now covers it.
+the plan followed. A third review read and simulated the macro as built against the needs of a
+10-bit converter. The cases of the first two reviews were worked by hand, and those of the third
+come from simulations of the built macro. The last column names the bench or run that now covers
+each case, or says that none has run yet.
 
 .. list-table::
    :header-rows: 1
@@ -159,13 +161,82 @@ run found. The last column names the bench or run that now covers it.
        gain falls to 78.7 dB on the schematic, under the 80 dB of the plan's budget, because the
        gain falls with the output level and with temperature.
      - costs margin
-     - None. The budget is stated at the slow corner, where the schematic gives 84 dB, and the Ron
-       flatness it protects stays near 0.3% at every corner.
-     - the op-amp's own configuration (row opamp_gain at slow), and ``ron`` at every corner.
-   * - The held sample's noise, estimated from ``.noise``, is 331 uV rms at typical (SNR 60.6 dB for
-       1.0 Vpp), set by the buffer's white floor near 45 nV/√Hz, not by kT/C (44 uV rms). That is
-       about a third of an LSB rms, close to the converter's own quantisation noise.
+     - None in the circuit. The 80 dB bound is what the static Ron error allows once the CMRR takes
+       its share, so the op-amp's row now holds it at every corner, with the CMRR printed beside
+       the gain. The drawn op-amp gives 80.4 dB at fast.
+     - the op-amp's own configuration (row opamp_gain at every corner), and ``ron`` at every
+       corner.
+   * - The held sample carries 331 uV rms at typical and 360 at fast (``.noise``), against 282 uV of
+       10-bit quantisation noise for 1.0 V, so the sampler alone takes 3.7 dB of the converter's
+       SNR. The buffer's fold sinks run in weak inversion with four times the input pair's gm, and
+       its response peaks, so the noise bandwidth is 52 MHz against a 20 MHz crossover.
+     - breaks the macro in the converter
+     - Fold sinks, top mirror and output sink in strong inversion, each on a bias line of its own,
+       and a Miller capacitor of 3.0 pF with R3 set for no peaking. The plan's 2.0 pF left 175 uV
+       at fast, because R3, the output stage and the kit's induced gate noise add more than its
+       estimate, so the tail rose to 37 uA for the slew.
+     - ``noise`` at every corner (row noise_uv, at most 150 uV), and the planted fault of the fold
+       sinks at their old weak-inversion density, caught by that row at fast.
+   * - The benches load vout with a plain 2 pF capacitor, which hides the kick of the converter's
+       own DAC. A DAC left at 1.2 V and switched onto vout at 0.1 V takes 203 ns at slow to come
+       back within 0.5 LSB.
      - costs margin
-     - None yet. The specification holds no noise row. A quieter buffer needs more current or a
-       narrower bandwidth, and the hold's settling budget limits the second.
-     - ``make noise`` (see the runs log); the datasheet gives the estimate at each corner.
+     - sfdr, the model bench's transistor record, wakeup and active drive a switched 2 pF DAC of kit
+       devices, reset in track to vss and to 1.2 V by turns, and sfdr reads vout 2 ns before the
+       DAC switch opens. The new buffer's class-A sink carries 100 uA for the falling kick.
+     - ``kick`` at every corner (row kick_ns, at most 250 ns), and ``sfdr``, which also prints the
+       SFDR of the DAC plate.
+   * - In hold the held output follows the input by 2.05e-3 at typical (-54 dB, 4.2 fF on 2 pF),
+       through the source and drain strips of M1, the vin and vh runs and the dummy gate's pass
+       gate.
+     - costs margin
+     - A vss shield between the vin and vh runs, a vss Metal1 line over each M1 gate between its
+       strips, and the pass gate moved away from vh, judged by re-extraction against a limit of
+       -60 dB.
+     - none has run yet.
+   * - The finger merge drops pre_layout=0, so the kit's model adds its own overlaps on top of the
+       extracted wiring (M1's gate-drain capacitance 11.36 fF in place of 6.45 fF, gate-loop phase
+       margin at slow 59.2 in place of 63.3 degrees).
+     - costs margin
+     - The merge keeps every other instance parameter, and gives fingers whose drain and source
+       share a net the drawn diffusion of that net, which Magic does not write.
+     - the merge's own tests, which read the parameters back, and the merge's comparison of each
+       labelled net's junction with the drawn diffusion at every build.
+   * - The wide-line spacing check passes two 0.5 um Metal2 lines 0.22 um apart and two 10.5 um
+       Metal1 plates 0.40 um apart, because KLayout's separation check shields the pair.
+     - costs margin
+     - The separation is measured with shielding off.
+     - the rule script's tests on generated cases of two wide lines and two plates, and ``make
+       rules`` on every drawn block (no violation, closest wide pair 0.30 um).
+   * - The wake-up figure's floor is the sequencer's count of 12 clk_seq edges plus up to one clk
+       period, and the sine case reads 1.90 us at fast because of the feedthrough in hold.
+     - costs margin
+     - Shrink the count to what the 16-phase sweep at slow shows settled, and cut the feedthrough,
+       with 1.7 us aimed for.
+     - none has run yet.
+   * - The macro's LVS would refuse a top level that holds the sequencer as d_cosim and ideal wire
+       loads, and a flat extraction would count the core's wiring twice.
+     - breaks the macro's configuration
+     - One top-level netlist with the sequencer as a subcircuit, read by LVS with the flow's gate
+       netlist and by the benches with a d_cosim wrapper and an include of the top-level wires.
+     - none has run yet.
+   * - The switched DAC and the new benches would take the CI run past its 150 CPU minutes.
+     - costs margin
+     - The DAC plate's reset lies in the track edge's own burst of short steps, the load was timed
+       on sfdr and wakeup at typical before it was adopted, and the sfdr deck's step limit is 2 ns
+       only while it stays within 0.1 dB of reltol 1e-6 at every corner.
+     - the dac-timing and sfdr-reltol runs in the runs log, and the user CPU time that ``.ci/run``
+       prints.
+   * - The macro's area is under-estimated: the sequencer's figure is the flow's whole die, and the
+       rings round the blocks were left out.
+     - minor
+     - The sequencer's die shrinks to about 60 x 60 um, and the area is quoted once the macro is
+       drawn.
+     - none has run yet.
+   * - 30 mV peak at 109.375 kHz on vddd at slow takes the SFDR from 78.89 to 64.22 dB, because the
+       clock's level shifter moves the hold edge by 10.6 ps per mV of vddd.
+     - breaks the main figure in use
+     - The clock has a level shifter of its own with no latch and no power-up capacitors, in which
+       the hold edge is the turn-off of the input device (0.56 ps/mV at slow).
+     - ``edge`` at every corner (row edge_ps_per_mv, at most 3), and ``make ripple`` in the runs
+       log.
