@@ -12,7 +12,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typ
 RUNS := benches/outside_ci.toml
 RECORD = $(PYTHON) benches/record_run.py --commit $$(cat build/runs/$@.commit)
-START = mkdir -p build/runs && git describe --always --dirty > build/runs/$@.commit
+# the rows that earlier targets appended to the runs log leave the tree as it was committed
+START = mkdir -p build/runs && commit=$$(git describe --always) && \
+  { git diff --quiet HEAD -- . ':(exclude)doc/runs.rst' || commit=$$commit-dirty; } && echo $$commit > build/runs/$@.commit
 CROSSINGS := slow_hot,fast_cold,fast_hot_low,slow_bcs,fast_wcs
 
 .PHONY: all netlists rtl gds merged rules layout-plots test check signoff plot clean $(BENCHES)
