@@ -391,3 +391,183 @@ sharing the 8-core machine with other work. The CPU minutes are the user time of
      - typ
      - ``noise.snr_db``: 69.49
      - no limit
+   * - 2026-12-25
+     - 188cfd2
+     - vddd-off
+     - typ
+     - ``vddd_off.blocks_awake <= 0``: 0
+     - pass
+   * - 2026-12-25
+     - 188cfd2
+     - vddd-off
+     - typ
+     - ``vddd_off.idda_na <= 100``: 15.5
+     - pass
+   * - 2026-12-25
+     - 188cfd2
+     - crossings
+     - fast_cold
+     - ``ron.flatness_pct <= 5``: 0.2831
+     - pass
+   * - 2026-12-25
+     - 188cfd2
+     - crossings
+     - fast_cold
+     - ``loop.pm_deg >= 55``: 66.01
+     - pass
+   * - 2026-12-25
+     - 188cfd2
+     - crossings
+     - fast_cold
+     - ``buffer.pm_deg >= 55``: 70.92
+     - pass
+   * - 2026-12-25
+     - 188cfd2
+     - crossings
+     - fast_cold
+     - ``pedestal.hd2_db >= 66``: 90.19
+     - pass
+   * - 2026-12-25
+     - 188cfd2
+     - crossings
+     - fast_cold
+     - ``pd.idda_na <= 100``: 15.27
+     - pass
+   * - 2026-12-25
+     - 188cfd2
+     - crossings
+     - fast_hot_low
+     - ``ron.flatness_pct <= 5``: 0.2942
+     - pass
+   * - 2026-12-25
+     - 188cfd2
+     - crossings
+     - fast_hot_low
+     - ``loop.pm_deg >= 55``: 81.52
+     - pass
+   * - 2026-12-25
+     - 188cfd2
+     - crossings
+     - fast_hot_low
+     - ``buffer.pm_deg >= 55``: 67.42
+     - pass
+   * - 2026-12-25
+     - 188cfd2
+     - crossings
+     - fast_hot_low
+     - ``pedestal.hd2_db >= 66``: 81.72
+     - pass
+   * - 2026-12-25
+     - 188cfd2
+     - crossings
+     - fast_hot_low
+     - ``pd.idda_na <= 100``: 35.98
+     - pass
+   * - 2026-12-25
+     - 188cfd2
+     - crossings
+     - fast_wcs
+     - ``ron.flatness_pct <= 5``: 0.3379
+     - pass
+   * - 2026-12-25
+     - 188cfd2
+     - crossings
+     - fast_wcs
+     - ``loop.pm_deg >= 55``: 81.16
+     - pass
+   * - 2026-12-25
+     - 188cfd2
+     - crossings
+     - fast_wcs
+     - ``buffer.pm_deg >= 55``: 72.34
+     - pass
+   * - 2026-12-25
+     - 188cfd2
+     - crossings
+     - fast_wcs
+     - ``pedestal.hd2_db >= 66``: 88.68
+     - pass
+   * - 2026-12-25
+     - 188cfd2
+     - crossings
+     - fast_wcs
+     - ``pd.idda_na <= 100``: 40.66
+     - pass
+   * - 2026-12-25
+     - 188cfd2
+     - crossings
+     - slow_bcs
+     - ``ron.flatness_pct <= 5``: 0.2973
+     - pass
+   * - 2026-12-25
+     - 188cfd2
+     - crossings
+     - slow_bcs
+     - ``loop.pm_deg >= 55``: 66.34
+     - pass
+   * - 2026-12-25
+     - 188cfd2
+     - crossings
+     - slow_bcs
+     - ``buffer.pm_deg >= 55``: 69.98
+     - pass
+   * - 2026-12-25
+     - 188cfd2
+     - crossings
+     - slow_bcs
+     - ``pedestal.hd2_db >= 66``: 88.97
+     - pass
+   * - 2026-12-25
+     - 188cfd2
+     - crossings
+     - slow_bcs
+     - ``pd.idda_na <= 100``: 15.11
+     - pass
+   * - 2026-12-25
+     - 188cfd2
+     - crossings
+     - slow_hot
+     - ``ron.flatness_pct <= 5``: 0.3062
+     - pass
+   * - 2026-12-25
+     - 188cfd2
+     - crossings
+     - slow_hot
+     - ``loop.pm_deg >= 55``: 81.15
+     - pass
+   * - 2026-12-25
+     - 188cfd2
+     - crossings
+     - slow_hot
+     - ``buffer.pm_deg >= 55``: 71.93
+     - pass
+   * - 2026-12-25
+     - 188cfd2
+     - crossings
+     - slow_hot
+     - ``pedestal.hd2_db >= 66``: 86.56
+     - pass
+   * - 2026-12-25
+     - 188cfd2
+     - crossings
+     - slow_hot
+     - ``pd.idda_na <= 100``: 19.72
+     - pass
+   * - 2026-12-25
+     - 188cfd2
+     - power-up
+     - typ
+     - ``power_up.wake_us <= 2``: 1.033
+     - pass
+   * - 2026-12-25
+     - 188cfd2
+     - pd-pulse
+     - typ
+     - ``pd_pulse.pd_pulse_failures <= 0``: 0
+     - pass
+   * - 2026-12-25
+     - 188cfd2
+     - pd-pulse
+     - typ
+     - ``pd_pulse.wake_us <= 2``: 1.576
+     - pass
