@@ -571,3 +571,39 @@ sharing the 8-core machine with other work. The CPU minutes are the user time of
      - typ
      - ``pd_pulse.wake_us <= 2``: 1.576
      - pass
+   * - 2026-12-25
+     - 3bccb26
+     - sfdr-reltol
+     - fast
+     - ``|sfdr.sfdr_db - sfdr_reltol.sfdr_db| < 1``: 0.02
+     - pass
+   * - 2026-12-25
+     - 3bccb26
+     - sfdr-reltol
+     - fast
+     - ``|sfdr.sfdr_db - sfdr_reltol.sfdr_db| < 0.1``: 0.02
+     - pass
+   * - 2026-12-25
+     - 3bccb26
+     - sfdr-reltol
+     - slow
+     - ``|sfdr.sfdr_db - sfdr_reltol.sfdr_db| < 1``: 0
+     - pass
+   * - 2026-12-25
+     - 3bccb26
+     - sfdr-reltol
+     - slow
+     - ``|sfdr.sfdr_db - sfdr_reltol.sfdr_db| < 0.1``: 0
+     - pass
+   * - 2026-12-25
+     - 3bccb26
+     - sfdr-reltol
+     - typ
+     - ``|sfdr.sfdr_db - sfdr_reltol.sfdr_db| < 1``: 0.03
+     - pass
+   * - 2026-12-25
+     - 3bccb26
+     - sfdr-reltol
+     - typ
+     - ``|sfdr.sfdr_db - sfdr_reltol.sfdr_db| < 0.1``: 0.03
+     - pass
