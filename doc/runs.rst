@@ -607,3 +607,15 @@ sharing the 8-core machine with other work. The CPU minutes are the user time of
      - typ
      - ``|sfdr.sfdr_db - sfdr_reltol.sfdr_db| < 0.1``: 0.03
      - pass
+   * - 2026-12-25
+     - 49bdba2
+     - ripple
+     - slow
+     - ``sfdr_ripple_vddd.sfdr_db >= 66``: 77.96
+     - pass
+   * - 2026-12-25
+     - 49bdba2
+     - ripple
+     - slow
+     - ``sfdr_ripple_vdda.sfdr_db >= 66``: 60.58
+     - fail
