@@ -1,6 +1,11 @@
-model_pedestal: held error at DC levels and on ramps of both slopes, gate loop, core, R2, hold cap and clock generator
+model_pedestal: held error at DC levels and on ramps of both slopes, gate loop, core, R2, hold cap, clock generator and buffer
 .include $ROOT/benches/trim.inc
 .include $ROOT/benches/gate_loop.inc
+
+* the buffer on vh, its next stage, with its own load
+xbuffer vh vout vout ib_buf en en_b vdda 0 grulla_buffer
+xw_vout vout 0 cparasitic c=60f
+.include $ROOT/benches/plain_load.inc
 .param clk_delay = 20n
 vclose vgo vg 0
 
