@@ -334,6 +334,15 @@ Edge shift below the resolution of meas
    first run's vectors. Each edge is now measured as its delay from clk's fall, and the first
    run's delays are kept as variables.
 
+Ripple on vdda reaches the hold node
+   With 30 mV peak at 109.375 kHz on vdda at slow the sfdr bench read 60.58 dB at vout and
+   67.35 dB at vh, with the spur at the ripple's own frequency (the ripple run on 49bdba2). The
+   earlier buffer, whose input pair had its n-well on the tail, kept vh at 78.86 dB in the same
+   case (one sfdr_ripple_vdda run on e085765, outside the runs log). The low-noise buffer has the
+   well on vdda, so the ripple most likely couples through the pair's gate-to-well capacitance into
+   vh while it floats in hold, and the buffer's own supply rejection adds to it at vout. Not mended
+   yet: the datasheet limits the ripple on vdda to 16 mV peak, which keeps 66 dB.
+
 Benches
 -------
 
