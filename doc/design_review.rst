@@ -240,3 +240,9 @@ each case, or says that none has run yet.
        the hold edge is the turn-off of the input device (0.56 ps/mV at slow).
      - ``edge`` at every corner (row edge_ps_per_mv, at most 3), and ``make ripple`` in the runs
        log.
+   * - 30 mV peak at 109.375 kHz on vdda at slow takes the SFDR at vout to 60.58 dB and at vh to
+       67.35 dB, with the spur at the ripple's own frequency. The low-noise buffer's input pair has
+       its n-well on vdda, next to the floating hold node.
+     - costs margin in use
+     - None yet. The datasheet limits the ripple on vdda to 16 mV peak at that frequency.
+     - ``make ripple`` in the runs log (failed on vdda, passed on vddd at 77.96 dB).
