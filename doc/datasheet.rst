@@ -400,12 +400,11 @@ Noise
 -----
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the noise of the
-held sample is an estimate from ``.noise`` (``benches/noise.sp``, ``make noise``), on the gate loop
-with the core, op-amp and R2 extracted and the bias cell, hold capacitor and buffer as schematics.
-The track-mode
+held sample is an estimate from ``.noise`` (``benches/noise.sp``, row noise_uv). The track-mode
 noise on the hold node, integrated from 1 Hz to 10 GHz, is what the hold edge freezes. The buffer's
-output noise with its input on a held level is added in power, because it is sampled again by the
-DAC at the end of the hold.
+output noise with its input on a held 0.6 V is added in power, because the converter samples it
+again at the end of the hold. The gate loop carries the core, op-amp and R2 extracted, and every
+rppd resistor contributes its own thermal noise to the estimate.
 
 .. list-table::
    :header-rows: 1
@@ -415,27 +414,100 @@ DAC at the end of the hold.
      - Slow
      - Fast
    * - hold node in track (kT/C and the switch)
-     - 44.3 uV rms
-     - 37.4 uV rms
-     - 53.8 uV rms
+     - 44.5 uV rms
+     - 37.6 uV rms
+     - 54.1 uV rms
    * - buffer output, input held
-     - 328 uV rms
-     - 313 uV rms
-     - 356 uV rms
-   * - held sample, both together
-     - 331 uV rms
-     - 315 uV rms
-     - 360 uV rms
-   * - SNR for 1.0 Vpp
-     - 60.6 dB
-     - 61.0 dB
-     - 59.8 dB
+     - 109.9 uV rms
+     - 93.6 uV rms
+     - 133.3 uV rms
+   * - held sample, both together (row noise_uv, at most 150)
+     - 118.6 uV rms
+     - 100.9 uV rms
+     - 143.8 uV rms
+   * - SNR of the held sample alone for 1.0 Vpp
+     - 69.5 dB
+     - 70.9 dB
+     - 67.8 dB
 
-The figures come from the ``noise`` run on commit 28bf895 (``doc/runs.rst``). The hold node's share
-agrees with kT/C for 2.1 pF (44 uV rms at 25 C). The buffer sets the total with a white floor near
-45 nV/√Hz up to its bandwidth and flicker noise below about 100 kHz. The held sample's noise is about a
-third of an LSB rms (0.98 mV), close to the quantisation noise of the converter, and the
-specification holds no row on it.
+The figures come from the ``noise`` run on commit 3bccb26 (``doc/runs.rst``), and the CI run named
+above the table gives the same totals. The hold node's share agrees with kT/C for 2.1 pF. With the
+converter's 282 uV rms of quantisation noise for a 1.0 V range, the held sample's noise lowers the
+converter's SNR by 0.7 dB at typical and 1.0 dB at fast.
+
+Converter's sampling load
+-------------------------
+
+The benches drive the converter's DAC as the converter does: a 2 pF cap_cmim behind a transmission
+gate of sg13_hv devices (about 200 ohm), closed from 20 ns after the hold edge until 10 ns before
+the end of hold, and reset during track to vss and to 1.2 V by turns (``benches/dac_load.inc``).
+The converter's sampling instant, 2 ns before the DAC switch opens, is where sfdr and wakeup read
+vout. The kick bench runs the buffer alone into the same DAC at 0.1 and 1.1 V and gives the time
+from the switch's closing until vout stays within 0.5 LSB of its value at the sampling instant.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - kick recovery, worst of both levels and both resets (row kick_ns, at most 250)
+     - 135.6 ns
+     - 142.4 ns
+     - 136.6 ns
+   * - buffer slew, 20 to 80% of a 1 V step, worse direction (row buffer_slew, at least 10)
+     - 11.9 V/us
+     - 10.8 V/us
+     - 12.9 V/us
+
+The falling kick, a plate at 1.2 V closed onto vout at 0.1 V, sets the figure, and the output
+stage's 100 uA class-A sink recovers it. At the sampling instant the DAC plate's SFDR lies within
+0.02 dB of vout's at every corner in the sfdr bench.
+
+Supply ripple
+-------------
+
+The sample clock has a level shifter of its own (grulla_clkshift), in which the hold edge is the
+turn-off of the input device, so the edge hardly moves with vddd. The edge bench drives the clock
+gate, that shifter and the clock generator into the core's switch gates with vddd 10 mV above and
+below its corner value, and takes the hold edge where M1's gate falls through vin + 0.7 V, at 0.1
+and 1.1 V in.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - hold edge's shift with vddd, worse input (row edge_ps_per_mv, at most 3)
+     - 0.20 ps/mV
+     - 0.55 ps/mV
+     - 0.06 ps/mV
+
+The row is measured with 0.1 ns edges on clk. The clock gate's input threshold follows vddd, so a
+slower clk edge adds to the shift, and clk should come from a driver with fast edges.
+
+``make ripple`` runs the sfdr bench at slow with 30 mV peak at 109.375 kHz on one supply at a time
+(the ripple run on 49bdba2 in ``doc/runs.rst``). The SFDR scales with the ripple's amplitude where
+the ripple's spur sets it, which gives the ripple that keeps 66 dB:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply
+     - SFDR at vout with 30 mV peak
+     - Largest spur
+     - Ripple that keeps 66 dB
+   * - vddd
+     - 77.96 dB
+     - the input frequency plus and minus the ripple's, from the hold edge
+     - about 120 mV peak, more than the core supply's range allows
+   * - vdda
+     - 60.58 dB, with 67.35 dB at vh
+     - the ripple's own frequency, on vh and vout
+     - 16 mV peak
 
 Curves
 ------
