@@ -5,7 +5,7 @@ wakeup: power-down release to the first flagged sample, one phase and input
 .include $ROOT/spice/grulla_sampler.spice
 .include $ROOT/benches/trim.inc
 .include $ROOT/benches/sampler.inc
-.include $ROOT/benches/plain_load.inc
+.include $ROOT/benches/dac_load.inc
 
 * a pulse clock, to place its fall within 0.2 ns of a clk_seq edge
 vclk clk_src 0 pulse(0 {vddd} {clk_delay} 0.1n 0.1n 0.4999u 1u)

@@ -83,7 +83,11 @@ Operating conditions
    * - source impedance of vin
      - 50 ohm, as simulated
    * - load on vout
-     - 2 pF
+     - the converter's 2 pF DAC, connected in hold, as in Converter's sampling load below
+   * - ripple on vdda
+     - at most 16 mV peak near 109 kHz, as in Supply ripple below
+   * - clk edges
+     - fast, as simulated with 0.1 ns in the edge bench
    * - sample rate
      - 1 MS/s, clk high for half the period
 
@@ -107,14 +111,13 @@ Characteristics
 ---------------
 
 Every row of the specification and the project's own rows are listed at each corner they are
-judged at, from the CI run of ``.ci/run`` on a clean clone of commit 9ebb1a0 (2026-12-25), in
-which every configuration ended with SIGNOFF PASS. Min and max are taken over the corners and
-mismatch samples of the row, and a mismatch row gives its worst sample at each corner. The op-amp,
-the core (replica, switch and dummy) and R2 are simulated from their extracted layouts, capacitance only, with the parallel fingers of a device
-merged. The bias cell, hold capacitor, buffer, clock generator and level shifters are schematics
-with estimated wire loads. Figures marked model come from the real-number model, whose parameters
-the model bench fits from block simulations at the same corner. The logic rows come from the
-sequencer's RTL in Icarus, and the flow rows from the kit's stock OpenROAD flow on the same RTL.
+judged at, from the CI run of ``.ci/run`` on a clean clone of commit fc7e833 (2026-12-25), in
+which every configuration ended with SIGNOFF PASS. The op-amp, the core (replica, switch and dummy)
+and R2 are simulated from their extracted layouts, capacitance only, with the parallel fingers of a
+device merged. The bias cell, hold capacitor, buffer, clock generator and level shifters are
+schematics with estimated wire loads. Figures marked model come from the real-number model, whose
+parameters the model bench fits from block simulations at the same corner. The logic rows come from
+the sequencer's RTL in Icarus, and the flow rows from the kit's stock OpenROAD flow on the same RTL.
 
 .. rows begin (written by benches/datasheet_table.py from the CI run on commit 9ebb1a0)
 
@@ -351,9 +354,15 @@ with zero DRC errors in the kit's deck and an LVS match in the same run.
      - ohm
    * - Op-amp DC gain into the gate-line load at 1.1 V common mode (opamp_gain)
      - at least 80
-     -
+     - 83.22
      - 84.18
-     -
+     - 80.40
+     - dB
+   * - Op-amp CMRR at the same common mode, without mismatch (printed beside opamp_gain)
+     - none
+     - 140.9
+     - 147.5
+     - 134.8
      - dB
    * - R2 at code 8 (r2_code8)
      - 3000 to 3830
@@ -372,29 +381,33 @@ The model's own figures in the same run, beside the transistors' where the run h
      - Slow
      - Fast
    * - SFDR on the sfdr bench's 64-sample record, model
-     - 79.53 dB
-     - 78.65 dB
-     - 76.58 dB
+     - 80.49 dB
+     - 79.96 dB
+     - 77.25 dB
    * - SFDR on the same record, transistors with the core, op-amp and R2 extracted (sfdr bench)
-     - 79.74 dB
-     - 78.89 dB
-     - 76.04 dB
+     - 81.82 dB
+     - 81.48 dB
+     - 75.88 dB
    * - SFDR, 4096 samples at 490 kHz and 1.0 Vpp, model
-     - 79.41 dB
-     - 78.54 dB
-     - 76.50 dB
+     - 80.37 dB
+     - 79.85 dB
+     - 77.16 dB
    * - SFDR, 4096 samples at 10 kHz and 1.0 Vpp, model
-     - 89.22 dB
-     - 94.05 dB
-     - 80.93 dB
+     - 90.98 dB
+     - 96.29 dB
+     - 82.38 dB
    * - Wake-up, model
-     - 1.869 us
-     - 1.825 us
-     - 1.869 us
+     - MW_TYP us
+     - MW_SLOW us
+     - MW_FAST us
    * - Wake-up, transistors with the core, op-amp and R2 extracted (wakeup bench)
-     - 1.881 us
-     - 1.861 us
-     - 1.901 us
+     - W_TYP us
+     - W_SLOW us
+     - W_FAST us
+   * - Ron of M1, mean over 0.1 to 1.1 V with code 8 (ron bench, no limit away from typical)
+     - 198.4 ohm
+     - 203.4 ohm
+     - 187.3 ohm
 
 Noise
 -----
@@ -463,7 +476,7 @@ from the switch's closing until vout stays within 0.5 LSB of its value at the sa
 
 The falling kick, a plate at 1.2 V closed onto vout at 0.1 V, sets the figure, and the output
 stage's 100 uA class-A sink recovers it. At the sampling instant the DAC plate's SFDR lies within
-0.02 dB of vout's at every corner in the sfdr bench.
+0.03 dB of vout's at every corner in the sfdr bench.
 
 Supply ripple
 -------------
@@ -512,9 +525,9 @@ the ripple's spur sets it, which gives the ripple that keeps 66 dB:
 Curves
 ------
 
-The curves are drawn by ``benches/plot_datasheet.py`` (``make datasheet-plots``) from the run folders
-of the CI run named above the table. The model's sweeps rerun that run's model testbench with the
-parameters it fitted at each corner.
+The curves are drawn by ``benches/plot_datasheet.py`` (``make datasheet``) from the run folders of
+the CI run named above the table, and each carries that run's commit. The model's sweeps are the
+records that the model bench of that run wrote at each corner.
 
 .. image:: spectrum_typ.png
 

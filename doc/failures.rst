@@ -274,6 +274,13 @@ Model SFDR 3.6 dB above the transistors
    slope, -53 uV at typical, whose second harmonic adds in phase with the pedestal's own. A term
    q(vin)·(dvin/dt)² fitted from the even part of the ramp errors brought the model to 79.53 dB.
 
+Model 2.4 dB below the transistors with the low-noise buffer
+   With the new buffer the model read 79.47 dB against 81.83 dB on the transistors at typical (a
+   CI run on 27cbf79). The pedestal and the model's characterisation decks held vh without the
+   buffer, whose input pair now puts about 60 fF on it. Both decks now carry the buffer on vh
+   with its own load, and the model reads 80.49 dB against 81.82 dB. The 1.3 dB left has not been
+   traced.
+
 Gate-line tail at the fast corner
    At 125 C the gate line's last millivolts settle with a time constant near 55 ns, so it was
    still moving by 0.46 mV in the last 20 ns of the wake deck's forced track, and the fit refused

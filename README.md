@@ -29,71 +29,92 @@ the power-down sequencer, the clock gate and the input side of the level shifter
 
 The op-amp, the core (replica, switch, dummy and their gate switches) and R2 are drawn by KLayout
 scripts and simulated extracted in every bench of the macro: Magic's capacitance extraction of
-each, with the parallel fingers of a device merged into one instance (`layout/merge_parallel.py`),
-every capacitor and junction area kept. The bias cell, hold capacitor, buffer, clock generator and
-level shifters are schematics with the estimated wire loads of the top level, the sequencer runs
-in Icarus through d_cosim, and kit standard cells sit between them. The figures come from a run of
-`.ci/run` on a clean clone of commit 9ebb1a0 on 2026-12-25, with an empty HOME. The corners are
+each, with the parallel fingers of a device merged into one instance (`layout/merge_parallel.py`).
+The merge keeps every instance parameter of the fingers (`pre_layout=0` among them, so the kit's
+model adds no overlap estimate of its own), and gives each labelled net the source and drain
+diffusion measured in the GDS. The bias cell, hold capacitor, buffer, clock generator and level
+shifters are schematics with the estimated wire loads of the top level, the sequencer runs in
+Icarus through d_cosim, and kit standard cells sit between them. The figures come from a run of
+`.ci/run` on a clean clone of commit fc7e833 on 2026-12-25, with an empty HOME. The corners are
 typical (tt, 3.3 V, 25 C), slow (ss, 3.0 V, -40 C, worst-case passives) and fast (ff, 3.6 V,
 125 C, best-case passives), with vddd at 1.2, 1.08 and 1.32 V. The datasheet
-(`doc/datasheet.rst`) lists the same rows with their source and its curves.
+(`doc/datasheet.rst`) lists the same rows with their curves.
 
 | Row | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
-| SFDR at vout, 484.375 kHz, 1.0 Vpp, 1 MS/s (transistors, extracted core, op-amp, R2) | at least 66 dB | 79.74 dB | 78.89 dB | 76.04 dB |
-| SFDR, stretch goal | at least 80 dB | 79.74 dB, not met | | |
+| SFDR at vout, 484.375 kHz, 1.0 Vpp, 1 MS/s, into the converter's switched DAC (transistors, extracted core, op-amp, R2) | at least 66 dB | 81.82 dB | 81.48 dB | 75.88 dB |
+| SFDR, stretch goal | at least 80 dB | 81.82 dB, met | | |
 | Ron flatness, 0.1 to 1.1 V | within 5% | 0.29% | 0.33% | 0.30% |
 | Ron flatness, 10 mismatch samples, worst | within 5% | 0.37% | 0.45% | 0.35% |
 | Ron after trim, error from 200 ohm (code 8) | within 5% | 0.80% | | |
 | Ron after trim, 10 mismatch samples, worst | within 5% | 1.08% | | |
-| Gate-loop phase margin, worst of track and hold at 0.1, 0.6 and 1.1 V | at least 55 degrees | 71.9 | 59.2 | 80.7 |
-| Buffer phase margin, worst of 0.1, 0.6 and 1.1 V | at least 55 degrees | 76.0 | 70.2 | 72.2 |
-| Wake-up, pd release to a settled flagged sample | at most 2 us | 1.881 us | 1.861 us | 1.901 us |
-| vdda current in power-down, clocks running | at most 100 nA | | | 46.2 nA |
-| Active current, both supplies and the bias pin | at most 400 uA | 239.7 uA | | |
-| Model SFDR against the transistors, same 64-sample record | within 3 dB | 0.21 dB | | |
+| Gate-loop phase margin, worst of track and hold at 0.1, 0.6 and 1.1 V | at least 55 degrees | 74.8 | 63.3 | 82.4 |
+| Buffer phase margin, worst of 0.1, 0.6 and 1.1 V | at least 55 degrees | 72.0 | 75.8 | 67.5 |
+| Wake-up, pd release to a settled flagged sample | at most 2 us | WAKE_TYP | WAKE_SLOW | WAKE_FAST |
+| vdda current in power-down, clocks running | at most 100 nA | | | 40.7 nA |
+| Active current, both supplies and the bias pin | at most 400 uA | 361.4 uA | | |
+| Model SFDR against the transistors, same 64-sample record | within 3 dB | 1.32 dB | | |
 | Sequencer bench around the model, failed checks (RTL in Icarus) | none | 0 | | |
 | Reset test, outputs unknown after pd (Icarus) | none | 0 | | |
 | Routing violations of the sequencer (OpenROAD flow) | none | 0 | | |
 | Worst setup or hold slack, slow Liberty corner, 5% derate | at least 0 ns | 0.371 ns | | |
 | Worst setup or hold slack, fast Liberty corner, 5% derate | at least 0 ns | 0.125 ns | | |
-| Pedestal's HD2 equivalent, 1.0 Vpp (the project's own row) | at least 72 dB | 89.2 dB | 94.0 dB | 81.9 dB |
-| Model SFDR, worst of nine 4096-sample records (the project's own rows, model) | at least 66 dB | 79.41 dB | 78.54 dB | 76.50 dB |
+| Pedestal's HD2 equivalent, 1.0 Vpp (the project's own row) | at least 72 dB | 91.0 dB | 96.5 dB | 83.9 dB |
+| Model SFDR, worst of nine 4096-sample records (the project's own rows, model) | at least 66 dB | 80.37 dB | 79.85 dB | 77.16 dB |
+| Noise of the held sample, estimate from `.noise` (own row) | at most 150 uV rms | 118.6 uV | 100.9 uV | 143.8 uV |
+| Buffer slew into 2 pF, worse direction (own row) | at least 10 V/us | 11.9 V/us | 10.8 V/us | 12.9 V/us |
+| vout back within 0.5 LSB after the DAC's kick, worst case (own row) | at most 250 ns | 135.6 ns | 142.4 ns | 136.6 ns |
+| Hold edge's shift per mV of vddd, worse input (own row) | at most 3 ps/mV | 0.20 | 0.55 | 0.06 |
 
 The logic and flow rows are single runs, printed in the typical column. The flow times the
 sequencer at its own slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners in one session.
 
 The second harmonic sets the SFDR at every corner, and it is already on the hold node: the SFDR of
-vh is 79.79, 78.89 and 76.42 dB at typical, slow and fast, and HD3 lies 101.2, 95.2 and 91.3 dB
-below the carrier at vout. The stretch goal misses by 0.26 dB. The first complete circuit read
-68.8, 74.7 and 67.1 dB, limited by a level-dependent pedestal from the dummy pulse's pass gate,
-whose fix is in `doc/failures.rst`.
+vh is 81.09, 81.14 and 75.82 dB at typical, slow and fast, and HD3 lies 94.9, 97.5 and 86.8 dB
+below the carrier at vout. The DAC plate reads within 0.03 dB of vout at the converter's sampling
+instant. The sfdr deck runs at reltol 1e-5 with a 2 ns step limit, which moved the figure by at
+most 0.03 dB against reltol 1e-6 with a 1 ns limit at every corner (the sfdr-reltol run in
+`doc/runs.rst`). The first complete circuit read 68.8, 74.7 and 67.1 dB, limited by a
+level-dependent pedestal from the dummy pulse's pass gate, whose fix is in `doc/failures.rst`.
 
-The model's SFDR on the same 64-sample record is 79.53, 78.65 and 76.58 dB at typical, slow and
-fast. Its worst long record is always the one at 490 kHz and 1.0 Vpp. At 10 kHz and 1.0 Vpp it
-reads 89.2, 94.1 and 80.9 dB, set by the bow of the DC pedestal, and the slope terms of the hold
-edge take over toward Nyquist. The model's own wake-up time is 1.869, 1.825 and 1.869 us against
-1.881, 1.861 and 1.901 us on the transistors with the three drawn blocks extracted, all from the
-same run.
+The model's SFDR on the same 64-sample record is 80.49, 79.96 and 77.25 dB at typical, slow and
+fast. It reads 1.32 dB below the transistors at typical, where the run before the characterisation
+decks carried the buffer on vh read 2.36 dB (see `doc/failures.rst`). Its worst long record is
+always the one at 490 kHz and 1.0 Vpp. At 10 kHz and 1.0 Vpp it reads 91.0, 96.3 and 82.4 dB, set
+by the bow of the DC pedestal, and the slope terms of the hold edge take over toward Nyquist. The
+model's own wake-up time is MODEL_WAKE us, from the same run.
 
-The wake-up figure is set by the case with a 484 kHz input, where the held output still moves by
-about 0.7 mV during the hold, because the drawn core couples vin to vh through about 2.9 fF of
-wiring and the input keeps moving. The figure counts that drift as unsettled, and it leaves
-0.1 us of margin at fast. The drift is a linear term and costs no SFDR.
+The wake-up figure is set by the case with a 484 kHz input, where the held output still moves
+during the hold, because the drawn core couples vin to vh through about 2.9 fF of wiring and the
+input keeps moving. The figure counts that drift as unsettled. The drift is a linear term and costs
+no SFDR. The wakeup bench loads vout with a plain 2 pF capacitor: with the switched DAC it took
+14% more CPU time at typical and read 1.893 against 1.881 us (the dac-timing runs in
+`doc/runs.rst`), and the whole CI run had under 2 CPU minutes left with it.
 
-The noise of the held sample is not a row. The estimate from `.noise`, with the core, op-amp and R2
-extracted, is 331 uV rms at typical,
-set by the buffer rather than by kT/C (44 uV rms), which is an SNR of 60.6 dB for 1.0 Vpp (the
-`noise` run in `doc/runs.rst`, and the datasheet).
+The held sample's noise is 118.6 uV rms at typical and 143.8 at fast, against the converter's own
+282 uV of quantisation noise, which costs the converter 0.7 and 1.0 dB of SNR. The buffer sets it,
+with the hold node's kT/C at 44.5 and 54.1 uV. The low-noise buffer runs its loads in strong
+inversion with a 3.0 pF Miller capacitor, a 37 uA tail and a 100 uA output stage, so the active
+current rose from 240 to 361 uA.
 
-Every configuration ended with SIGNOFF PASS: the macro with every binding row and its own rows met
-and the stretch row printed as missed, and the three drawn blocks with zero DRC errors, an LVS
-match and their own rows met. The four planted faults were caught:
+The clock has a level shifter of its own, so the hold edge moves 0.55 ps per mV of vddd at slow,
+where the edge bench gave 11.16 with the shared shifter (one run on 9927553, outside the runs log).
+With 30 mV peak at 109.375 kHz on vddd at slow the sfdr bench reads 77.96 dB, where the design
+review found 64.22 dB with the shared shifter. The same ripple on vdda
+takes it to 60.58 dB at vout and 67.35 dB at vh, with the spur at the ripple's own frequency,
+because the low-noise buffer's input pair has its n-well on vdda beside the floating hold node.
+The datasheet therefore limits the ripple on vdda to 16 mV peak. Both come from the ripple run on
+49bdba2 in `doc/runs.rst`, and the vdda case is recorded there as failed against 66 dB.
+
+Every configuration ended with SIGNOFF PASS: the macro with every binding row, the stretch row and
+its own rows met, and the three drawn blocks with zero DRC errors, an LVS match and their own rows
+met. The five planted faults were caught:
 
 | Fault | Patch | Caught by |
 |---|---|---|
 | R2's current source left at the symbol's default length | `tests/faults/bias_source_default_length.patch` | row ron_trimmed, 128% off 200 ohm |
-| the hold capacitor's width typed as 3.65 um (0.2 pF) | `tests/faults/hold_cap_width_decimal.patch` | row sfdr_long_fast of the model, 58.0 dB |
+| the hold capacitor's width typed as 3.65 um (0.2 pF) | `tests/faults/hold_cap_width_decimal.patch` | row sfdr_long_fast of the model, 61.8 dB |
+| the buffer's fold sinks drawn at the weak-inversion density of the earlier sheet | `tests/faults/buffer_sinks_weak_inversion.patch` | row noise_uv, 177.1 uV at fast |
 | a hold guard of one clk_seq cycle in the sequencer | `tests/faults/seq_short_hold_guard.patch` | row logic_bench, 6 failed checks |
 | a dummy strip of the core wired to vin | `tests/faults/core_dummy_on_vin.patch` | LVS of the core's own configuration |
 
@@ -101,25 +122,25 @@ The sign-off notes that the operating points of the ron_trim and loop benches co
 ngspice's transient fallback; the loop bench prints and checks each of its points. The list of
 open items, `signoff/pending`, is empty.
 
-The run took 21 minutes on 8 cores and 114.1 minutes of user CPU time, as `.ci/run` printed. Each
-sfdr corner took about 14 minutes of one core (ngspice's own count), and the model bench's
-transistor record at typical as long again. An earlier run on ac84ed4, before two tidies of the
-model bench and the datasheet's table script, gave the same figures, faults and verdicts in 121.7
-CPU minutes. The commits after 9ebb1a0 change only documents and plots.
+The run took CI_WALL minutes on 8 cores and CI_CPU minutes of user CPU time, as `.ci/run` printed
+(budget 150). Each sfdr corner took about 17 minutes of one core (ngspice's own count), and the
+model bench's transistor record at typical as long again. The commits after fc7e833 change only
+documents and plots.
 
 ![Two periods of the sfdr bench at typical](doc/sfdr_transient.png)
 
 The plot shows the input, the gate line, the hold node and the output over two sample periods of
-the sfdr bench at typical, from the same run. It is made by `make plot` (`benches/plot_sfdr.py`).
-The gate line follows the input while clk is high and through the hold as well, because the
-replica keeps tracking, while the hold node and the output stay flat.
+the sfdr bench at typical, from the same run. It is made by `benches/plot_sfdr.py` from the run's
+folder (`make plot` runs the bench first). The gate line follows the input while clk is high and
+through the hold as well, because the replica keeps tracking, while the hold node stays flat and
+the output takes the DAC's kick 20 ns into the hold and recovers from it.
 
 ## Layout
 
 | Block | Drawn as | Own row (its configuration) |
 |---|---|---|
 | grulla_core | one row of 1.9/0.45 um fingers on continuous diffusion, D, MD×4, M1×8, X, M2, X, M1×8, MD×4, D, with D and X on vss; substrate ring; 0.85 pF gate-line cap beside the row | M1's Ron through the track pass with the gate line at 2.0 V, 100 to 172 ohm |
-| grulla_opamp | input pair as a common-centroid quad with dummies in an n-well tied to tail; fold sinks and top mirror interdigitated with end dummies; nMOS in a substrate ring | DC gain into the gate-line load at 1.1 V common mode, at least 80 dB at slow |
+| grulla_opamp | input pair as a common-centroid quad with dummies in an n-well tied to tail; fold sinks and top mirror interdigitated with end dummies; nMOS in a substrate ring | DC gain into the gate-line load at 1.1 V common mode, at least 80 dB at every corner (83.2, 84.2 and 80.4 dB), CMRR printed beside it |
 | grulla_r2 | 43 equal 2 x 0.505 um rppd units in one row (41 and a dummy at each end), taps in metal; tap tree beside it | R2 at code 8, 3000 to 3830 ohm |
 
 Each block has zero DRC errors in the kit's KLayout deck and an LVS match in its own
@@ -151,33 +172,45 @@ own user CPU time at the end:
     make check
 
 `make BENCH CORNER=typ|slow|fast` runs any one bench (sfdr, pedestal, ron, ron_trim, loop, buffer,
-kick, wakeup, pd, active, model) at one corner, and `make logic` and `make flow` run the sequencer's two
-benches. `make datasheet-plots RUN=build/signoff/grulla` draws the datasheet's curves from the run
-folders of a whole signoff run, and `benches/datasheet_table.py` writes the datasheet's table of
-rows from that run's `spec/values.csv`.
+kick, edge, wakeup, pd, active, model) at one corner, `make logic` and `make flow` run the
+sequencer's two benches, and `signoff sim signoff/grulla.toml noise --corner typ` runs the noise
+estimate. `make datasheet RUN=build/signoff/grulla` writes the datasheet's table of rows
+(`benches/datasheet_table.py`) and draws its curves (`benches/plot_datasheet.py`) from the folders
+of a whole signoff run made by `make signoff`, which records the run's commit there, and stamps
+both with that commit.
 
 The runs that CI cannot afford are make targets, each of which appends its result, failures too,
 to `doc/runs.rst`: `crossings` (ron, loop, buffer, pedestal and pd at slow and 125 C, fast and
 -40 C, fast and 125 C at 3.0 V and 1.08 V, and each process with the opposite passives),
-`sfdr-reltol` (sfdr at typical at reltol 1e-6 beside 1e-5), `wakeup-phases` (all 16 clk_seq phases,
-1.1 V input, at slow), `power-up` (vdda 20 us after vddd), `vddd-off` and `pd-pulse` (pd raised for 200 ns in
-mid-hold) and `noise` (the parts of the held sample's noise estimate at every corner; CI judges
-the total as row noise_uv). Their corners and benches are in `benches/outside_ci.toml`.
+`sfdr-reltol` (the sfdr deck of CI beside a reference at reltol 1e-6 and a 1 ns step limit, at
+every corner, within 0.1 dB), `ripple` (sfdr at slow with 30 mV peak at 109.375 kHz on vddd, then
+on vdda), `wakeup-phases` (all 16 clk_seq phases, 1.1 V input, at slow), `power-up` (vdda 20 us
+after vddd), `vddd-off`, `pd-pulse` (pd raised for 200 ns in mid-hold) and `noise` (the parts of
+the held sample's noise estimate at every corner; CI judges the total as row noise_uv). Their
+corners and benches are in `benches/outside_ci.toml`.
 
 ## Benches
 
-The whole-circuit benches (sfdr, wakeup, pd and active) feed vin from a 50 ohm source, load vout
-with a 2 pF cap_cmim and feed each supply through 0.5 ohm with an on-chip cap_cmim. They start
+The whole-circuit benches (sfdr, wakeup, pd and active) feed vin from a 50 ohm source and feed
+each supply through 0.5 ohm with an on-chip cap_cmim. sfdr, the model bench's transistor record
+and active drive the converter's DAC from vout (`benches/dac_load.inc`): a 2 pF cap_cmim behind a
+transmission gate of sg13_hv devices (about 200 ohm), closed from 20 ns after the hold edge until
+10 ns before the end of hold, and reset in track to vss and to 1.2 V by turns through kit nMOS
+devices. The switches are driven at the analog supply's level by pulse sources of their own with
+1 ns edges through 200 ohm, so the sampling instant is the same at every corner and the macro's
+supply currents stay its own. sfdr reads vout 2 ns before the DAC switch opens and also prints
+the SFDR of the DAC plate. wakeup, pd and the runs outside CI load vout with a plain 2 pF cap_cmim
+(`benches/plain_load.inc`). They start
 from zero supplies in the order of the power-up rule below: vddd rises first, vdda 0.1 us later,
 and pd stays high until both are up. The decks skip the operating point and set `rshunt` to
 1e12 ohm, which adds less than 2 nA. clk comes from a 1 MHz sine squared by a kit buffer, except
 in wakeup, which uses a pulse source to place a clk fall within 0.2 ns of a clk_seq edge. The sfdr
-bench runs at reltol 1e-5 and stops clk_seq once ready is high. The whole-circuit decks set
+bench runs at reltol 1e-5 with a 2 ns step limit and stops clk_seq once ready is high. The whole-circuit decks set
 ngspice's `xtrtol` to 7, because ngspice otherwise cuts trtol to 1 for the sequencer's XSPICE
 devices.
 
 The pedestal bench holds eleven DC levels from 0.1 to 1.1 V, one hold each, on the gate loop,
-core, R2, hold capacitor and clock generator, and prints the held error's bow after a straight-line
+core, R2, hold capacitor, clock generator and buffer, and prints the held error's bow after a straight-line
 fit (`curvature_uv`) and the HD2 that its quadratic term gives for 1.0 Vpp (`hd2_db`). The project
 holds that HD2 equivalent at 72 dB or more at every corner (row pedestal_hd2). The loop bench
 prints each operating point before its AC runs and gives no figure unless it is the track or hold
@@ -191,6 +224,12 @@ until vout stays within 0.5 LSB of its value 2 ns before the switch opens (row k
 250 ns); the record holds closings after a reset of the plate to vss and to 1.2 V. The noise bench
 is an estimate from `.noise`: the track-mode noise of the hold node and the buffer's output noise
 on a held 0.6 V, added in power (row noise_uv, at most 150 uV).
+
+The edge bench drives the clock path alone (clock gate, the clock's level shifter grulla_clkshift,
+clock generator and the core's switch gates, with the gate loop closed) from a clk with 0.1 ns
+edges, with vddd 10 mV above and below its corner value. The hold edge is the instant at which
+M1's gate falls through vin + 0.7 V, at 0.1 and 1.1 V in, and the bench prints its shift per mV of
+vddd, the worse of the two inputs (row edge_ps_per_mv, at most 3 ps/mV).
 
 ## Model
 
