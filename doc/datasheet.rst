@@ -111,7 +111,7 @@ Characteristics
 ---------------
 
 Every row of the specification and the project's own rows are listed at each corner they are
-judged at, from the CI run of ``.ci/run`` on a clean clone of commit fc7e833 (2026-12-25), in
+judged at, from the CI run of ``.ci/run`` on a clean clone of commit 36be05d (2026-12-25), in
 which every configuration ended with SIGNOFF PASS. The op-amp, the core (replica, switch and dummy)
 and R2 are simulated from their extracted layouts, capacitance only, with the parallel fingers of a
 device merged. The bias cell, hold capacitor, buffer, clock generator and level shifters are
@@ -119,7 +119,9 @@ schematics with estimated wire loads. Figures marked model come from the real-nu
 parameters the model bench fits from block simulations at the same corner. The logic rows come from
 the sequencer's RTL in Icarus, and the flow rows from the kit's stock OpenROAD flow on the same RTL.
 
-.. rows begin (written by benches/datasheet_table.py from the CI run on commit 9ebb1a0)
+.. rows begin (written by benches/datasheet_table.py from the signoff run on commit 36be05d)
+
+The figures come from the signoff run on commit 36be05d, simulated on transistors with the core, op-amp and R2 extracted unless the row names another source. Each corner gives the worst of its mismatch samples, and Min and Max are the lowest and highest of the corner columns.
 
 .. list-table::
    :header-rows: 1
@@ -132,52 +134,46 @@ the sequencer's RTL in Icarus, and the flow rows from the kit's stock OpenROAD f
      - Slow
      - Fast
      - Unit
-     - Source
    * - SFDR at the buffer output, typical corner (sfdr_typical)
      - at least 66
-     - 79.74
-     - 79.74
-     - 79.74
+     - 81.82
+     - 81.82
+     - 81.82
      - 
      - 
      - dB
-     - transistors, core, op-amp and R2 extracted
    * - SFDR at the buffer output, every corner (sfdr)
      - at least 66
-     - 76.04
-     - 79.74
-     - 79.74
-     - 78.89
-     - 76.04
+     - 75.88
+     - 81.82
+     - 81.82
+     - 81.48
+     - 75.88
      - dB
-     - transistors, core, op-amp and R2 extracted
    * - SFDR at the typical corner, stretch (sfdr_stretch)
      - at least 80 (stretch)
-     - 79.74
-     - 79.74
-     - 79.74
+     - 81.82
+     - 81.82
+     - 81.82
      - 
      - 
      - dB
-     - transistors, core, op-amp and R2 extracted
    * - Ron deviation from its own mean, 0.1 to 1.1 V input (ron_flatness)
      - at most 5
-     - 0.2915
-     - 0.2915
+     - 0.2916
+     - 0.2916
      - 0.334
      - 0.334
-     - 0.3015
+     - 0.3029
      - %
-     - transistors, core, op-amp and R2 extracted
    * - Ron deviation from its own mean, with mismatch, every corner (ron_flatness_mismatch)
      - at most 5
-     - 0.05325
+     - 0.3495
      - 0.3732
      - 0.4495
      - 0.4495
-     - 0.3482
+     - 0.3495
      - %
-     - transistors, core, op-amp and R2 extracted
    * - Ron after trim against 200 ohm, typical corner (ron_trimmed)
      - at most 5
      - 0.7964
@@ -186,71 +182,63 @@ the sequencer's RTL in Icarus, and the flow rows from the kit's stock OpenROAD f
      - 
      - 
      - %
-     - transistors, core, op-amp and R2 extracted
    * - Ron after trim against 200 ohm, with mismatch, typical corner (ron_trimmed_mismatch)
      - at most 5
-     - 0.01961
+     - 1.084
      - 1.084
      - 1.084
      - 
      - 
      - %
-     - transistors, core, op-amp and R2 extracted
    * - gate-loop phase margin over the input range, track and hold (gate_loop_pm)
      - at least 55
-     - 59.18
-     - 71.86
-     - 80.68
-     - 59.18
-     - 80.68
+     - 63.25
+     - 74.82
+     - 82.41
+     - 63.25
+     - 82.41
      - deg
-     - transistors, core, op-amp and R2 extracted
    * - buffer phase margin with the 2 pF load, over the input range (buffer_pm)
      - at least 55
-     - 70.21
-     - 75.98
-     - 75.98
-     - 70.21
-     - 72.21
+     - 67.53
+     - 71.99
+     - 75.77
+     - 75.77
+     - 67.53
      - deg
-     - transistors, core, op-amp and R2 extracted
    * - power-down exit to a sample settled within 0.5 LSB (wakeup)
      - at most 2
-     - 1.861
-     - 1.881
-     - 1.901
-     - 1.861
-     - 1.901
+     - 1.863
+     - 1.874
+     - 1.894
+     - 1.863
+     - 1.894
      - us
-     - transistors, core, op-amp and R2 extracted
    * - analog-supply current in power-down (pd_current)
      - at most 100
-     - 46.2
+     - 40.66
      - 
-     - 46.2
+     - 40.66
      - 
-     - 46.2
+     - 40.66
      - nA
-     - transistors, core, op-amp and R2 extracted
    * - active current of both supplies together (active_current)
      - at most 400
-     - 239.7
-     - 239.7
-     - 239.7
+     - 361.4
+     - 361.4
+     - 361.4
      - 
      - 
      - uA
-     - transistors, core, op-amp and R2 extracted
-   * - model SFDR against the transistors, same record (model_agreement)
+   * - model SFDR against the transistors, same record (model_agreement, model)
      - at most 3
-     - 0.21
-     - 0.21
-     - 0.21
+     - 1.32
+     - 1.32
+     - 1.32
      - 
      - 
      - dB
-     - model
-   * - self-checking sequencer bench around the model (logic_bench)
+   * - self-checking sequencer bench around the model (logic_bench, RTL in Icarus)
      - at most 0
      - 0
      - 0
@@ -258,8 +246,7 @@ the sequencer's RTL in Icarus, and the flow rows from the kit's stock OpenROAD f
      - 
      - 
      - 
-     - RTL in Icarus
-   * - outputs unknown after reset, Icarus (logic_reset)
+   * - outputs unknown after reset, Icarus (logic_reset, RTL in Icarus)
      - at most 0
      - 0
      - 0
@@ -267,8 +254,7 @@ the sequencer's RTL in Icarus, and the flow rows from the kit's stock OpenROAD f
      - 
      - 
      - 
-     - RTL in Icarus
-   * - routing violations after the stock flow (flow_violations)
+   * - routing violations after the stock flow (flow_violations, OpenROAD flow)
      - at most 0
      - 0
      - 0
@@ -276,8 +262,7 @@ the sequencer's RTL in Icarus, and the flow rows from the kit's stock OpenROAD f
      - 
      - 
      - 
-     - OpenROAD flow
-   * - worst setup or hold slack, slow Liberty corner, 5% derate (flow_slack_slow)
+   * - worst setup or hold slack, slow Liberty corner, 5% derate (flow_slack_slow, OpenROAD flow)
      - at least 0
      - 0.371
      - 0.371
@@ -285,8 +270,7 @@ the sequencer's RTL in Icarus, and the flow rows from the kit's stock OpenROAD f
      - 
      - 
      - ns
-     - OpenROAD flow
-   * - worst setup or hold slack, fast Liberty corner, 5% derate (flow_slack_fast)
+   * - worst setup or hold slack, fast Liberty corner, 5% derate (flow_slack_fast, OpenROAD flow)
      - at least 0
      - 0.1248
      - 0.1248
@@ -294,43 +278,70 @@ the sequencer's RTL in Icarus, and the flow rows from the kit's stock OpenROAD f
      - 
      - 
      - ns
-     - OpenROAD flow
+   * - buffer slew rate into 2 pF, 20 to 80% of a 1 V input step, the worse of rising and falling (buffer_slew)
+     - at least 10
+     - 10.79
+     - 11.92
+     - 12.91
+     - 10.79
+     - 12.91
+     - V/us
+   * - output noise of the held sample, an estimate from .noise: the track-mode hold node and the buffer on a held level, added in power (noise_uv)
+     - at most 150
+     - 100.9
+     - 118.6
+     - 143.8
+     - 100.9
+     - 143.8
+     - uV
+   * - buffer alone into the switched 2 pF DAC, vout at 0.1 and 1.1 V, plate reset to vss and to 1.2 V: switch closing to vout within 0.5 LSB of its value before the switch opens, the worst (kick_ns)
+     - at most 250
+     - 135.6
+     - 135.6
+     - 142.4
+     - 142.4
+     - 136.6
+     - ns
+   * - hold edge's shift per mV of vddd, worse of 0.1 and 1.1 V input (edge_ps_per_mv)
+     - at most 3
+     - 0.06185
+     - 0.1953
+     - 0.5549
+     - 0.5549
+     - 0.06185
+     - ps/mV
    * - HD2 equivalent of the held pedestal's bow over 0.1 to 1.1 V, for 1.0 Vpp (pedestal_hd2)
      - at least 72
-     - 81.86
-     - 89.21
-     - 94
-     - 94
-     - 81.86
+     - 83.85
+     - 90.96
+     - 96.45
+     - 96.45
+     - 83.85
      - dB
-     - transistors, core, op-amp and R2 extracted
-   * - model SFDR, worst of 4096-sample records at 10, 250 and 490 kHz and 0.2, 0.5 and 1.0 Vpp, typical corner (sfdr_long_typ)
+   * - model SFDR, worst of 4096-sample records at 10, 250 and 490 kHz and 0.2, 0.5 and 1.0 Vpp, typical corner (sfdr_long_typ, model)
      - at least 66
-     - 79.41
-     - 79.41
-     - 79.41
+     - 80.37
+     - 80.37
+     - 80.37
      - 
      - 
      - dB
-     - model
-   * - model SFDR, worst of the long records, slow corner (sfdr_long_slow)
+   * - model SFDR, worst of the long records, slow corner (sfdr_long_slow, model)
      - at least 66
-     - 78.54
+     - 79.85
      - 
-     - 78.54
-     - 78.54
+     - 79.85
+     - 79.85
      - 
      - dB
-     - model
-   * - model SFDR, worst of the long records, fast corner (sfdr_long_fast)
+   * - model SFDR, worst of the long records, fast corner (sfdr_long_fast, model)
      - at least 66
-     - 76.5
+     - 77.16
      - 
-     - 76.5
+     - 77.16
      - 
-     - 76.5
+     - 77.16
      - dB
-     - model
 
 .. rows end
 
@@ -397,13 +408,13 @@ The model's own figures in the same run, beside the transistors' where the run h
      - 96.29 dB
      - 82.38 dB
    * - Wake-up, model
-     - MW_TYP us
-     - MW_SLOW us
-     - MW_FAST us
+     - 1.894 us
+     - 1.844 us
+     - 1.944 us
    * - Wake-up, transistors with the core, op-amp and R2 extracted (wakeup bench)
-     - W_TYP us
-     - W_SLOW us
-     - W_FAST us
+     - 1.874 us
+     - 1.863 us
+     - 1.894 us
    * - Ron of M1, mean over 0.1 to 1.1 V with code 8 (ron bench, no limit away from typical)
      - 198.4 ohm
      - 203.4 ohm

@@ -350,6 +350,14 @@ Ripple on vdda reaches the hold node
    vh while it floats in hold, and the buffer's own supply rejection adds to it at vout. Not mended
    yet: the datasheet limits the ripple on vdda to 16 mV peak, which keeps 66 dB.
 
+Wake-up at slow fails with the plain load
+   A CI run on fc7e833, with the wakeup bench on a plain 2 pF capacitor to save CPU time, failed at
+   slow: with pd released just before a clk fall and the input at 0.1 V, the flagged sample sat
+   0.63 mV from its steady state against 0.49 mV allowed. With the switched DAC the same case
+   passes (1.863 us at slow on 36be05d), so the bench drives the DAC again. The count was set with
+   the earlier buffer, whose output settled sooner after its enable, and it has little margin left
+   at slow.
+
 Benches
 -------
 

@@ -35,7 +35,7 @@ model adds no overlap estimate of its own), and gives each labelled net the sour
 diffusion measured in the GDS. The bias cell, hold capacitor, buffer, clock generator and level
 shifters are schematics with the estimated wire loads of the top level, the sequencer runs in
 Icarus through d_cosim, and kit standard cells sit between them. The figures come from a run of
-`.ci/run` on a clean clone of commit fc7e833 on 2026-12-25, with an empty HOME. The corners are
+`.ci/run` on a clean clone of commit 36be05d on 2026-12-25, with an empty HOME. The corners are
 typical (tt, 3.3 V, 25 C), slow (ss, 3.0 V, -40 C, worst-case passives) and fast (ff, 3.6 V,
 125 C, best-case passives), with vddd at 1.2, 1.08 and 1.32 V. The datasheet
 (`doc/datasheet.rst`) lists the same rows with their curves.
@@ -50,7 +50,7 @@ typical (tt, 3.3 V, 25 C), slow (ss, 3.0 V, -40 C, worst-case passives) and fast
 | Ron after trim, 10 mismatch samples, worst | within 5% | 1.08% | | |
 | Gate-loop phase margin, worst of track and hold at 0.1, 0.6 and 1.1 V | at least 55 degrees | 74.8 | 63.3 | 82.4 |
 | Buffer phase margin, worst of 0.1, 0.6 and 1.1 V | at least 55 degrees | 72.0 | 75.8 | 67.5 |
-| Wake-up, pd release to a settled flagged sample | at most 2 us | WAKE_TYP | WAKE_SLOW | WAKE_FAST |
+| Wake-up, pd release to a settled flagged sample | at most 2 us | 1.874 us | 1.863 us | 1.894 us |
 | vdda current in power-down, clocks running | at most 100 nA | | | 40.7 nA |
 | Active current, both supplies and the bias pin | at most 400 uA | 361.4 uA | | |
 | Model SFDR against the transistors, same 64-sample record | within 3 dB | 1.32 dB | | |
@@ -82,14 +82,16 @@ fast. It reads 1.32 dB below the transistors at typical, where the run before th
 decks carried the buffer on vh read 2.36 dB (see `doc/failures.rst`). Its worst long record is
 always the one at 490 kHz and 1.0 Vpp. At 10 kHz and 1.0 Vpp it reads 91.0, 96.3 and 82.4 dB, set
 by the bow of the DC pedestal, and the slope terms of the hold edge take over toward Nyquist. The
-model's own wake-up time is MODEL_WAKE us, from the same run.
+model's own wake-up time is 1.894, 1.844 and 1.944 us against 1.874, 1.863 and 1.894 us on the transistors, from the same run.
 
 The wake-up figure is set by the case with a 484 kHz input, where the held output still moves
 during the hold, because the drawn core couples vin to vh through about 2.9 fF of wiring and the
 input keeps moving. The figure counts that drift as unsettled. The drift is a linear term and costs
-no SFDR. The wakeup bench loads vout with a plain 2 pF capacitor: with the switched DAC it took
-14% more CPU time at typical and read 1.893 against 1.881 us (the dac-timing runs in
-`doc/runs.rst`), and the whole CI run had under 2 CPU minutes left with it.
+no SFDR. The wakeup bench drives the switched DAC as well, which took 14% more CPU time at typical
+(the dac-timing runs in `doc/runs.rst`). A CI run on fc7e833 with the plain capacitor in its place
+failed the wakeup bench at slow: the first flagged sample at 0.1 V sat 0.63 mV from its steady
+state, against 0.49 mV allowed, so the wake-up count has little margin left at slow with the
+low-noise buffer (see `doc/failures.rst`).
 
 The held sample's noise is 118.6 uV rms at typical and 143.8 at fast, against the converter's own
 282 uV of quantisation noise, which costs the converter 0.7 and 1.0 dB of SNR. The buffer sets it,
@@ -122,10 +124,11 @@ The sign-off notes that the operating points of the ron_trim and loop benches co
 ngspice's transient fallback; the loop bench prints and checks each of its points. The list of
 open items, `signoff/pending`, is empty.
 
-The run took CI_WALL minutes on 8 cores and CI_CPU minutes of user CPU time, as `.ci/run` printed
-(budget 150). Each sfdr corner took about 17 minutes of one core (ngspice's own count), and the
-model bench's transistor record at typical as long again. The commits after fc7e833 change only
-documents and plots.
+The run took 28 minutes on 8 cores and 148.8 minutes of user CPU time, as `.ci/run` printed
+(budget 150), which leaves little room for the 2-core machine. Each sfdr corner took about 17 minutes of one core (ngspice's own count), and the
+model bench's transistor record at typical as long again. The code of the landed commit is that of
+36be05d: fc7e833 moved the wakeup bench to the plain load and ea5b832 moved it back, and the other
+commits after 36be05d change only documents and plots.
 
 ![Two periods of the sfdr bench at typical](doc/sfdr_transient.png)
 
