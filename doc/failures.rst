@@ -354,9 +354,8 @@ Wake-up at slow fails with the plain load
    A CI run on fc7e833, with the wakeup bench on a plain 2 pF capacitor to save CPU time, failed at
    slow: with pd released just before a clk fall and the input at 0.1 V, the flagged sample sat
    0.63 mV from its steady state against 0.49 mV allowed. With the switched DAC the same case
-   passes (1.863 us at slow on 36be05d), so the bench drives the DAC again. The count was set with
-   the earlier buffer, whose output settled sooner after its enable, and it has little margin left
-   at slow.
+   passes (1.863 us at slow on 36be05d), so the bench drives the DAC again. The cause has not been
+   traced, and the count has little margin left at slow with the low-noise buffer.
 
 Benches
 -------
