@@ -195,14 +195,14 @@ corners and benches are in `benches/outside_ci.toml`.
 ## Benches
 
 The whole-circuit benches (sfdr, wakeup, pd and active) feed vin from a 50 ohm source and feed
-each supply through 0.5 ohm with an on-chip cap_cmim. sfdr, the model bench's transistor record
-and active drive the converter's DAC from vout (`benches/dac_load.inc`): a 2 pF cap_cmim behind a
+each supply through 0.5 ohm with an on-chip cap_cmim. sfdr, the model bench's transistor record,
+wakeup and active drive the converter's DAC from vout (`benches/dac_load.inc`): a 2 pF cap_cmim behind a
 transmission gate of sg13_hv devices (about 200 ohm), closed from 20 ns after the hold edge until
 10 ns before the end of hold, and reset in track to vss and to 1.2 V by turns through kit nMOS
 devices. The switches are driven at the analog supply's level by pulse sources of their own with
 1 ns edges through 200 ohm, so the sampling instant is the same at every corner and the macro's
 supply currents stay its own. sfdr reads vout 2 ns before the DAC switch opens and also prints
-the SFDR of the DAC plate. wakeup, pd and the runs outside CI load vout with a plain 2 pF cap_cmim
+the SFDR of the DAC plate. pd and the runs outside CI load vout with a plain 2 pF cap_cmim
 (`benches/plain_load.inc`). They start
 from zero supplies in the order of the power-up rule below: vddd rises first, vdda 0.1 us later,
 and pd stays high until both are up. The decks skip the operating point and set `rshunt` to
