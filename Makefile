@@ -11,7 +11,7 @@ BENCHES := sfdr pedestal ron ron_trim loop buffer kick edge wakeup pd active mod
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typ
 RUNS := benches/outside_ci.toml
-RECORD = $(PYTHON) benches/record_run.py --commit $$(cat build/runs/$@.commit)
+RECORD = $(PYTHON) scripts/record_run.py --commit $$(cat build/runs/$@.commit)
 # the rows that earlier targets appended to the runs log leave the tree as it was committed
 START = mkdir -p build/runs && commit=$$(git describe --always) && \
   { git diff --quiet HEAD -- . ':(exclude)doc/runs.rst' || commit=$$commit-dirty; } && echo $$commit > build/runs/$@.commit
@@ -96,7 +96,7 @@ $(BENCHES): all
 
 plot: all
 	signoff sim signoff/grulla.toml sfdr --corner typ
-	$(PYTHON) benches/plot_sfdr.py build/signoff/grulla.sim.sfdr/spec/sfdr/typ doc/sfdr_transient.png
+	$(PYTHON) scripts/plot_sfdr.py build/signoff/grulla.sim.sfdr/spec/sfdr/typ doc/sfdr_transient.png
 
 # runs outside CI; each appends its result, failures too, to doc/runs.rst
 crossings: all
@@ -164,12 +164,12 @@ noise: all
 RUN ?= build/signoff/grulla
 RUN_COMMIT = $$(cat $(RUN)/commit)
 datasheet: datasheet-plots
-	$(PYTHON) benches/datasheet_table.py $(RUN)/spec/values.csv doc/datasheet.rst \
+	$(PYTHON) scripts/datasheet_table.py $(RUN)/spec/values.csv doc/datasheet.rst \
 	  --limits signoff/grulla.limits.toml --limits signoff/grulla.toml --commit $(RUN_COMMIT)
 
 datasheet-plots:
 	@test -s $(RUN)/commit || { echo "$(RUN)/commit is missing, so the run's commit is unknown"; exit 1; }
-	$(PYTHON) benches/plot_datasheet.py $(RUN) doc --commit $(RUN_COMMIT)
+	$(PYTHON) scripts/plot_datasheet.py $(RUN) doc --commit $(RUN_COMMIT)
 
 clean:
 	rm -rf build

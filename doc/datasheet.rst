@@ -119,7 +119,7 @@ schematics with estimated wire loads. Figures marked model come from the real-nu
 parameters the model bench fits from block simulations at the same corner. The logic rows come from
 the sequencer's RTL in Icarus, and the flow rows from the kit's stock OpenROAD flow on the same RTL.
 
-.. rows begin (written by benches/datasheet_table.py from the signoff run on commit 36be05d)
+.. rows begin (written by scripts/datasheet_table.py from the signoff run on commit 36be05d)
 
 The figures come from the signoff run on commit 36be05d, simulated on transistors with the core, op-amp and R2 extracted unless the row names another source. Each corner gives the worst of its mismatch samples, and Min and Max are the lowest and highest of the corner columns.
 
@@ -536,7 +536,7 @@ the ripple's spur sets it, which gives the ripple that keeps 66 dB:
 Curves
 ------
 
-The curves are drawn by ``benches/plot_datasheet.py`` (``make datasheet``) from the run folders of
+The curves are drawn by ``scripts/plot_datasheet.py`` (``make datasheet``) from the run folders of
 the CI run named above the table, and each carries that run's commit. The model's sweeps are the
 records that the model bench of that run wrote at each corner.
 

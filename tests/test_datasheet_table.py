@@ -3,7 +3,7 @@ import sys
 
 import pytest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 import datasheet_table  # noqa: E402
 
 LIMITS = '''[[spec]]
@@ -73,7 +73,7 @@ def test_commit_and_source_are_stated_once(tmp_path):
     assert datasheet_table.main(write(tmp_path, "gain,typ,70,dB,x\nleak,fast,3,nA,x\n")) == 0
     text = (tmp_path / "sheet.rst").read_text()
     assert text.count("commit 1a2b3c4") == 2
-    assert "rows begin (written by benches/datasheet_table.py from the signoff run on commit 1a2b3c4)" in text
+    assert "rows begin (written by scripts/datasheet_table.py from the signoff run on commit 1a2b3c4)" in text
     assert text.count("extracted") == 1
     assert "Source" not in text
 

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, os.path.join(ROOT, "scripts"))
 import model_fit  # noqa: E402
 import model_run  # noqa: E402
 
@@ -207,9 +207,9 @@ def test_wake_constants_fail_on_a_line_that_never_rises():
 
 @pytest.fixture(scope="module")
 def model_binary(tmp_path_factory):
-    binary = str(tmp_path_factory.mktemp("model") / "model_tb.vvp")
+    binary = str(tmp_path_factory.mktemp("model") / "grulla_sampler_tb.vvp")
     sources = [os.path.join(ROOT, name) for name in ("rtl/grulla_seq.sv", "model/grulla_sampler.sv",
-                                                      "benches/model_tb.sv")]
+                                                      "model/grulla_sampler_tb.sv")]
     subprocess.run(["iverilog", "-g2012", "-o", binary, *sources], check=True)
     return binary
 

@@ -5,7 +5,7 @@ import sys
 import numpy as np
 import pytest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 import pedestal_fit  # noqa: E402
 
 LEVELS = np.linspace(0.1, 1.1, 11)

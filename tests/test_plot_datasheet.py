@@ -6,7 +6,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 import pytest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 import model_run  # noqa: E402
 import plot_datasheet  # noqa: E402
 import sfdr_fft  # noqa: E402

@@ -3,7 +3,7 @@ import sys
 
 import pytest
 
-sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 import record_run  # noqa: E402
 
 LOG = """ron slow_hot: flatness_pct=0.41

@@ -1,6 +1,6 @@
 `timescale 1ns/1ps
 
-module logic_tb;
+module grulla_seq_tb;
 
   // wake-up counts in clk_seq edges after pd's release, typed from the wake-up budget and kept
   // apart from the sequencer's parameters

@@ -1,6 +1,6 @@
 `timescale 1ns/1ps
 
-module reset_tb;
+module grulla_seq_reset_tb;
 
   localparam int WAKE_CYCLES = 48;
 
@@ -114,7 +114,7 @@ module reset_tb;
   task automatic expect_unknown_start(input string label, input logic [5:0] sequencer,
                                       input logic model_ready);
     if (sequencer !== 6'bxxxxxx || model_ready !== 1'bx)
-      $fatal(1, "reset_tb: the %s sequencer starts at %b, not unknown, so the test shows nothing",
+      $fatal(1, "grulla_seq_reset_tb: the %s sequencer starts at %b, not unknown, so the test shows nothing",
              label, sequencer);
   endtask
 

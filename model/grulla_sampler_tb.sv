@@ -1,6 +1,6 @@
 `timescale 1ns/1ps
 
-module model_tb;
+module grulla_sampler_tb;
 
   localparam real PI = 3.14159265358979;
   localparam real CLK_DELAY = 20.0;
@@ -41,16 +41,16 @@ module model_tb;
     trace = 0;
     if ($value$plusargs("out=%s", path)) begin
       file = $fopen(path, "w");
-      if (file == 0) $fatal(1, "model_tb: cannot write %0s", path);
+      if (file == 0) $fatal(1, "grulla_sampler_tb: cannot write %0s", path);
     end else if ($value$plusargs("trace=%s", path)) begin
-      if (!$value$plusargs("stop=%f", stop)) $fatal(1, "model_tb: +trace needs +stop=NS");
+      if (!$value$plusargs("stop=%f", stop)) $fatal(1, "grulla_sampler_tb: +trace needs +stop=NS");
       trace = $fopen(path, "w");
-      if (trace == 0) $fatal(1, "model_tb: cannot write %0s", path);
+      if (trace == 0) $fatal(1, "grulla_sampler_tb: cannot write %0s", path);
       $fwrite(trace, "time v(clk) v(ready) v(vin) v(vout)\n");
       #(stop) $fclose(trace);
       $finish;
     end else
-      $fatal(1, "model_tb: no +out=PATH or +trace=PATH");
+      $fatal(1, "grulla_sampler_tb: no +out=PATH or +trace=PATH");
   end
 
   // waveform for the wake-up measure; a clk edge gets a row either side
@@ -127,7 +127,7 @@ module model_tb;
       fall = CLK_DELAY + 500.0 + 1000.0 * k;
       #(fall + HOLD_READ - $realtime);
       if (k >= first) begin
-        if (!ready) $fatal(1, "model_tb: ready is low at the sample read at %0.1f ns", $realtime);
+        if (!ready) $fatal(1, "grulla_sampler_tb: ready is low at the sample read at %0.1f ns", $realtime);
         $fwrite(file, "%.6e %.12e\n", $realtime * 1e-9, vout);
       end
     end

@@ -7,7 +7,7 @@ import re
 import subprocess
 import sys
 
-BENCHES = {"logic_tb": "failures", "reset_tb": "reset_unknowns"}
+BENCHES = {"grulla_seq_tb": "failures", "grulla_seq_reset_tb": "reset_unknowns"}
 # lines the benches print for each failed check
 REPORTED = re.compile(r"^(failure|unknown)\b")
 
@@ -64,7 +64,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--rtl", default="rtl/grulla_seq.sv", help="the sequencer")
     parser.add_argument("--model", default="model/grulla_sampler.sv", help="the real-number model")
-    parser.add_argument("--benches", default="benches", help="folder of logic_tb.sv and reset_tb.sv")
+    parser.add_argument("--benches", default="rtl", help="folder of grulla_seq_tb.sv and grulla_seq_reset_tb.sv")
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
     arguments = parser.parse_args(argv)
 

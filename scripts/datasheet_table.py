@@ -126,7 +126,7 @@ def rewrite(document, lines, commit):
     pattern = re.compile(rf"^{re.escape(BEGIN)}.*?^{re.escape(END)}$", re.M | re.S)
     if len(pattern.findall(text)) != 1:
         raise TableError(f"{document}: expected one pair of lines '{BEGIN}' and '{END}'")
-    block = "\n".join([f"{BEGIN} (written by benches/datasheet_table.py from the signoff run on commit {commit})", "",
+    block = "\n".join([f"{BEGIN} (written by scripts/datasheet_table.py from the signoff run on commit {commit})", "",
                        SOURCE.format(commit=commit), "", *lines, "", END])
     with open(document, "w") as target:
         target.write(pattern.sub(lambda _: block, text))

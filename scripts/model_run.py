@@ -219,8 +219,8 @@ def fit_params(folder, cases):
 
 
 def build_model(root, folder):
-    binary = os.path.join(folder, "model_tb.vvp")
-    sources = [os.path.join(root, name) for name in ("rtl/grulla_seq.sv", "model/grulla_sampler.sv", "benches/model_tb.sv")]
+    binary = os.path.join(folder, "grulla_sampler_tb.vvp")
+    sources = [os.path.join(root, name) for name in ("rtl/grulla_seq.sv", "model/grulla_sampler.sv", "model/grulla_sampler_tb.sv")]
     with open(os.path.join(folder, "model_build.log"), "w") as log:
         status = subprocess.run(["iverilog", "-g2012", "-o", binary, *sources], stdout=log, stderr=subprocess.STDOUT).returncode
     if status != 0:
