@@ -1,29 +1,24 @@
 #!/usr/bin/env python3
-"""Measures LU.b and the wide-line spacing rules of SG13G2 on GDS files.
-
-Usage: check_rules.py FILE.gds ...  (or klayout -zz -r check_rules.py -rd gds="FILE ...")
-Exits 1 on any violation and 2 when a file cannot be checked.
-"""
-
 import math
 import os
 import sys
 
 import klayout.db as db
 
-ACTIV, PSD, NSD_BLOCK, NWELL, PWELL_BLOCK = (1, 0), (14, 0), (7, 21), (31, 0), (46, 21)
-INDUCTOR = (27, 0)
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from sg13g2_layers import LAYERS  # noqa: E402
 
 LU_B_UM = 20.0
 
-# (rule, layer, line wider than, parallel run above, space), from the kit's DRC deck
+# rule, layer, line wider than, parallel run above, space, from the kit's DRC deck
 WIDE_SPACE = [
-    ("M1.e", (8, 0), 0.3, 1.0, 0.22),
-    ("M1.f", (8, 0), 10.0, 10.0, 0.6),
+    ("M1.e", "Metal1", 0.3, 1.0, 0.22),
+    ("M1.f", "Metal1", 10.0, 10.0, 0.6),
 ]
-for number, layer in ((2, (10, 0)), (3, (30, 0)), (4, (50, 0)), (5, (67, 0))):
-    WIDE_SPACE += [(f"M{number}.e", layer, 0.39, 1.0, 0.24), (f"M{number}.f", layer, 10.0, 10.0, 0.6)]
-WIDE_SPACE.append(("TM2.bR", (134, 0), 5.0, 50.0, 5.0))
+for number in range(2, 6):
+    WIDE_SPACE += [(f"M{number}.e", f"Metal{number}", 0.39, 1.0, 0.24),
+                   (f"M{number}.f", f"Metal{number}", 10.0, 10.0, 0.6)]
+WIDE_SPACE.append(("TM2.bR", "TopMetal2", 5.0, 50.0, 5.0))
 
 # a 128-gon inscribed in the circle is exact along the axes and at most 12 nm short at 20 um,
 # so the check errs on the strict side
@@ -50,8 +45,8 @@ def load(path):
     return layout, tops
 
 
-def region(layout, tops, layer):
-    index = layout.find_layer(*layer)
+def region(layout, tops, name):
+    index = layout.find_layer(*LAYERS[name])
     result = db.Region()
     if index is None:
         return result
@@ -76,13 +71,13 @@ def reach(ties, radius, dbu):
 
 def check_lu_b(layout, tops):
     dbu = layout.dbu
-    activ = region(layout, tops, ACTIV)
-    psd = region(layout, tops, PSD)
+    activ = region(layout, tops, "Activ")
+    psd = region(layout, tops, "pSD")
     extent = db.Region()
     for top in tops:
         extent.insert(top.bbox())
-    pwell = extent - region(layout, tops, NWELL) - region(layout, tops, PWELL_BLOCK)
-    n_plus = ((activ - psd - region(layout, tops, NSD_BLOCK)) & pwell).merged()
+    pwell = extent - region(layout, tops, "NWell") - region(layout, tops, "PWell.block")
+    n_plus = ((activ - psd - region(layout, tops, "nSD.block")) & pwell).merged()
     ties = (activ & psd & pwell).merged()
     if n_plus.is_empty():
         return 0, 0.0
@@ -119,8 +114,8 @@ def check_wide_space(layout, tops):
     results = []
     for rule, layer, width, run, space in WIDE_SPACE:
         metal = region(layout, tops, layer)
-        if layer == (134, 0):
-            metal -= region(layout, tops, INDUCTOR)
+        if layer == "TopMetal2":
+            metal -= region(layout, tops, "IND")
         half = round(width / 2 / dbu)
         wide = metal.sized(-half).sized(half)
         if wide.is_empty():

@@ -1,4 +1,10 @@
+import os
+import sys
+
 import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from sg13g2_layers import LAYERS  # noqa: E402
 
 # gate switches, one finger each: name, device, width, left strip, gate, right strip
 SWITCHES = [
@@ -22,20 +28,13 @@ ly.technology_name = "sg13g2"
 ly.dbu = 0.001
 top = ly.create_cell("grulla_core")
 
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
-    "pSD": (14, 0), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0),
-    "ThickGateOx": (44, 0), "Metal5": (67, 0), "TopMetal1": (126, 0),
-}
-LABELS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25)}
-
 
 def box(layer, x1, y1, x2, y2):
     top.shapes(ly.layer(*LAYERS[layer])).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
 def label(layer, text, x, y):
-    top.shapes(ly.layer(*LABELS[layer])).insert(pya.DText(text, pya.DTrans(pya.DVector(x, y))))
+    top.shapes(ly.layer(*LAYERS[layer + ".text"])).insert(pya.DText(text, pya.DTrans(pya.DVector(x, y))))
 
 
 def place(name, params, x, y):

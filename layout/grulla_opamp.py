@@ -1,4 +1,10 @@
+import os
+import sys
+
 import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from sg13g2_layers import LAYERS  # noqa: E402
 
 PORTS = ["inp", "inn", "out", "ib", "en", "en_b", "vdda", "vss"]
 TRACK_PITCH = 0.8
@@ -9,14 +15,10 @@ layout = db.Layout()
 layout.dbu = 0.001
 layout.technology_name = "sg13g2"
 top = layout.create_cell("grulla_opamp")
-LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "psd": (14, 0),
-          "metal2": (10, 0), "via1": (19, 0), "metal3": (30, 0), "via2": (29, 0),
-          "nwell": (31, 0), "tgo": (44, 0), "metal3_label": (30, 25)}
-layer = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
 
 
 def rect(name, x1, y1, x2, y2):
-    top.shapes(layer[name]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+    top.shapes(layout.layer(*LAYERS[name])).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
 def square(name, x, y, size):
@@ -29,10 +31,10 @@ def place(pcell, params, x, y):
 
 
 def stack(x, y):
-    square("metal1", x, y, 0.31)
-    square("via1", x, y, 0.19)
-    square("metal2", x, y, 0.39)
-    square("via2", x, y, 0.19)
+    square("Metal1", x, y, 0.31)
+    square("Via1", x, y, 0.19)
+    square("Metal2", x, y, 0.39)
+    square("Via2", x, y, 0.19)
 
 
 class Band:
@@ -75,13 +77,13 @@ class Band:
 def wire_up(band, net, x, y, layer_name):
     """a vertical stub from (x, y) to the net's track, M3 from a via stack or M1 from a gate bar"""
     track = band.track_y(net)
-    if layer_name == "metal3":
+    if layer_name == "Metal3":
         stack(x, y)
-        rect("metal3", x - 0.145, min(y, track) - 0.145, x + 0.145, max(y, track) + 0.145)
-        square("via2", x, track, 0.19)
+        rect("Metal3", x - 0.145, min(y, track) - 0.145, x + 0.145, max(y, track) + 0.145)
+        square("Via2", x, track, 0.19)
     else:
-        rect("metal1", x - 0.145, min(y, track) - 0.145, x + 0.145, max(y, track) + 0.145)
-        square("via1", x, track, 0.19)
+        rect("Metal1", x - 0.145, min(y, track) - 0.145, x + 0.145, max(y, track) + 0.145)
+        square("Via1", x, track, 0.19)
     band.reach.setdefault(net, []).append(x)
 
 
@@ -97,7 +99,7 @@ def draw_mos(band, kind, finger_width, length, gates, strips, x0):
             y = y0 + max(finger_width - 0.35, finger_width / 2)
         else:
             y = y0 + min(0.35, finger_width / 2)
-        wire_up(band, net, x, y, "metal3")
+        wire_up(band, net, x, y, "Metal3")
 
     # gate bars, one for each run of fingers on the same net
     first = 0
@@ -112,11 +114,11 @@ def draw_mos(band, kind, finger_width, length, gates, strips, x0):
             poly_y, contact_y = (y0 + finger_width + 0.1, y0 + finger_width + 0.55), y0 + finger_width + 0.36
         else:
             poly_y, contact_y = (y0 - 0.1, y0 - 0.55), y0 - 0.36
-        rect("poly", left, poly_y[0], right, poly_y[1])
+        rect("GatPoly", left, poly_y[0], right, poly_y[1])
         for centre in centres:
-            square("cont", centre, contact_y, 0.16)
-        rect("metal1", centres[0] - 0.13, contact_y - 0.13, centres[-1] + 0.13, contact_y + 0.13)
-        wire_up(band, gates[first], centres[len(centres) // 2], contact_y, "metal1")
+            square("Cont", centre, contact_y, 0.16)
+        rect("Metal1", centres[0] - 0.13, contact_y - 0.13, centres[-1] + 0.13, contact_y + 0.13)
+        wire_up(band, gates[first], centres[len(centres) // 2], contact_y, "Metal1")
         first = last + 1
 
 
@@ -131,21 +133,21 @@ def draw_rppd(band, segments, width, length, ends, x0):
     # series links, alternately at the far and the near heads
     for index in range(segments - 1):
         y = y0 + length + 0.28 if index % 2 == 0 else y0 - 0.28
-        rect("metal1", heads[index] - 0.23, y - 0.15, heads[index + 1] + 0.23, y + 0.15)
-    wire_up(band, ends[0], heads[0], y0 - 0.28, "metal3")
-    wire_up(band, ends[1], heads[-1], y0 - 0.28, "metal3")
+        rect("Metal1", heads[index] - 0.23, y - 0.15, heads[index + 1] + 0.23, y + 0.15)
+    wire_up(band, ends[0], heads[0], y0 - 0.28, "Metal3")
+    wire_up(band, ends[1], heads[-1], y0 - 0.28, "Metal3")
 
 
 def tap_strip(x1, x2, y, p_type, inset=0.0):
-    rect("activ", x1, y - 0.3, x2, y + 0.3)
-    rect("metal1", x1, y - 0.3, x2, y + 0.3)
+    rect("Activ", x1, y - 0.3, x2, y + 0.3)
+    rect("Metal1", x1, y - 0.3, x2, y + 0.3)
     if p_type:
-        rect("psd", x1 - 0.2, y - 0.5, x2 + 0.2, y + 0.5)
+        rect("pSD", x1 - 0.2, y - 0.5, x2 + 0.2, y + 0.5)
     span = x2 - x1 - 2 * inset - 0.4
     count = int(span / 0.5) + 1
     start = (x1 + x2) / 2 - (count - 1) * 0.25
     for index in range(count):
-        square("cont", start + index * 0.5, y, 0.16)
+        square("Cont", start + index * 0.5, y, 0.16)
 
 
 # M24, M33, M34, M41, M42, M43, then R1 as 24 equal segments
@@ -264,36 +266,36 @@ for band in bands:
         else:
             draw_rppd(band, *item[1:5], x_devices + item[5])
     mos_right = x_devices + max(item[6] + len(item[4]) * (item[3] + 0.38) + 0.3 for item in band.items if item[0] == "mos")
-    rect("tgo", x_devices - 0.8, band.y - 1.0, mos_right + 0.8, band.y + band.height + 1.0)
+    rect("ThickGateOx", x_devices - 0.8, band.y - 1.0, mos_right + 0.8, band.y + band.height + 1.0)
 
 # substrate ring with one strip under each nMOS band
 tap_strip(ring_left, ring_right, ring_bottom + 0.3, True, 0.8)
 tap_strip(ring_left, ring_right, ring_top, True, 0.8)
 for x in (ring_left + 0.3, ring_right - 0.3):
-    rect("activ", x - 0.3, ring_bottom, x + 0.3, ring_top + 0.3)
-    rect("metal1", x - 0.3, ring_bottom, x + 0.3, ring_top + 0.3)
-    rect("psd", x - 0.5, ring_bottom - 0.2, x + 0.5, ring_top + 0.5)
+    rect("Activ", x - 0.3, ring_bottom, x + 0.3, ring_top + 0.3)
+    rect("Metal1", x - 0.3, ring_bottom, x + 0.3, ring_top + 0.3)
+    rect("pSD", x - 0.5, ring_bottom - 0.2, x + 0.5, ring_top + 0.5)
     for index in range(int((ring_top - ring_bottom - 0.4) / 0.5)):
-        square("cont", x, ring_bottom + 0.4 + index * 0.5, 0.16)
+        square("Cont", x, ring_bottom + 0.4 + index * 0.5, 0.16)
 for band in n_bands[1:]:
     tap_strip(ring_left, ring_right, band.ladder, True, 0.8)
 for band in n_bands:
-    wire_up(band, "vss", ring_left + 0.3, band.ladder if band is not n_bands[0] else ring_bottom + 0.3, "metal3")
+    wire_up(band, "vss", ring_left + 0.3, band.ladder if band is not n_bands[0] else ring_bottom + 0.3, "Metal3")
 
 # tail well and its tie between the two rows
-rect("nwell", x_devices - 1.5, tail_bottom, x_devices + pair[0].width + 1.5, tail_top)
-rect("psd", x_devices - 0.2, pair[0].y - 0.4, x_devices + pair[0].width + 0.2, pair[0].y + pair[0].height + 0.4)
-rect("psd", x_devices - 0.2, pair[1].y - 0.4, x_devices + pair[1].width + 0.2, pair[1].y + pair[1].height + 0.4)
+rect("NWell", x_devices - 1.5, tail_bottom, x_devices + pair[0].width + 1.5, tail_top)
+rect("pSD", x_devices - 0.2, pair[0].y - 0.4, x_devices + pair[0].width + 0.2, pair[0].y + pair[0].height + 0.4)
+rect("pSD", x_devices - 0.2, pair[1].y - 0.4, x_devices + pair[1].width + 0.2, pair[1].y + pair[1].height + 0.4)
 tap_strip(x_devices - 0.9, x_devices + pair[0].width, tail_tap, False)
-rect("metal1", x_devices - 0.9, tail_tap - 0.3, x_devices - 0.3, pair[1].y + pair[1].height + 0.6)
-wire_up(pair[1], "tail", x_devices - 0.6, pair[1].y + pair[1].height + 0.3, "metal3")
+rect("Metal1", x_devices - 0.9, tail_tap - 0.3, x_devices - 0.3, pair[1].y + pair[1].height + 0.6)
+wire_up(pair[1], "tail", x_devices - 0.6, pair[1].y + pair[1].height + 0.3, "Metal3")
 
 # vdda well, one tie strip under each band
-rect("nwell", ring_left, vdda_bottom, ring_right, vdda_top)
+rect("NWell", ring_left, vdda_bottom, ring_right, vdda_top)
 for band in p_bands:
     tap_strip(ring_left + 0.6, x_devices + band.width, band.ladder, False)
-    rect("psd", x_devices - 0.2, band.y - 0.4, x_devices + band.width + 0.2, band.y + band.height + 0.4)
-    wire_up(band, "vdda", ring_left + 0.9, band.ladder, "metal3")
+    rect("pSD", x_devices - 0.2, band.y - 0.4, x_devices + band.width + 0.2, band.y + band.height + 0.4)
+    wire_up(band, "vdda", ring_left + 0.9, band.ladder, "Metal3")
 
 # tracks and trunks
 reach = {}
@@ -303,13 +305,14 @@ for band in bands:
         left, right = min(xs), max(xs)
         if net in column:
             left = min(left, column[net])
-            square("via2", column[net], y, 0.19)
+            square("Via2", column[net], y, 0.19)
             reach.setdefault(net, []).append(y)
-        rect("metal2", left - 0.3, y - 0.2, right + 0.3, y + 0.2)
+        rect("Metal2", left - 0.3, y - 0.2, right + 0.3, y + 0.2)
 for net, ys in reach.items():
-    rect("metal3", column[net] - 0.2, min(ys) - 0.3, column[net] + 0.2, max(ys) + 0.3)
+    rect("Metal3", column[net] - 0.2, min(ys) - 0.3, column[net] + 0.2, max(ys) + 0.3)
     if net in PORTS:
-        top.shapes(layer["metal3_label"]).insert(db.DText(net, db.DTrans(column[net], (min(ys) + max(ys)) / 2)))
+        label = db.DText(net, db.DTrans(column[net], (min(ys) + max(ys)) / 2))
+        top.shapes(layout.layer(*LAYERS["Metal3.text"])).insert(label)
 
 bounds = top.dbbox()
 print(f"grulla_opamp: {bounds.width():.2f} x {bounds.height():.2f} um, {bounds.width() * bounds.height():.0f} um2")

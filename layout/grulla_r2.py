@@ -1,4 +1,10 @@
+import os
+import sys
+
 import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from sg13g2_layers import LAYERS  # noqa: E402
 
 PITCH = 2.4
 BASE_UNITS = 26
@@ -10,16 +16,9 @@ layout = pya.Layout()
 layout.technology_name = "sg13g2"
 top = layout.create_cell("grulla_r2")
 
-layers = {name: layout.layer(number, datatype) for name, (number, datatype) in {
-    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "metal1_pin": (8, 2),
-    "via1": (19, 0), "metal2": (10, 0), "metal2_pin": (10, 2), "via2": (29, 0),
-    "metal3": (30, 0), "metal3_pin": (30, 2), "nwell": (31, 0), "thick_oxide": (44, 0),
-    "psd": (14, 0), "ext_block": (111, 0),
-}.items()}
-
 
 def box(layer, x1, y1, x2, y2):
-    top.shapes(layers[layer]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+    top.shapes(layout.layer(*LAYERS[layer])).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
 def square(layer, x, y, half):
@@ -31,15 +30,15 @@ def place(cell, x, y):
 
 
 def via1(x, y):
-    square("via1", x, y, 0.095)
-    square("metal1", x, y, 0.145)
-    square("metal2", x, y, 0.145)
+    square("Via1", x, y, 0.095)
+    square("Metal1", x, y, 0.145)
+    square("Metal2", x, y, 0.145)
 
 
 def via2(x, y):
-    square("via2", x, y, 0.095)
-    square("metal2", x, y, 0.145)
-    square("metal3", x, y, 0.145)
+    square("Via2", x, y, 0.095)
+    square("Metal2", x, y, 0.145)
+    square("Metal3", x, y, 0.145)
 
 
 def vline(layer, x, y1, y2, width=0.2):
@@ -51,8 +50,8 @@ def hline(layer, y, x1, x2, width=0.29):
 
 
 def label(layer, x, y, net):
-    square(layer + "_pin", x, y, 0.1)
-    top.shapes(layers[layer + "_pin"]).insert(pya.DText(net, pya.DTrans(x, y)))
+    square(layer + ".pin", x, y, 0.1)
+    top.shapes(layout.layer(*LAYERS[layer + ".pin"])).insert(pya.DText(net, pya.DTrans(x, y)))
 
 
 # kit cells, each made once
@@ -78,8 +77,8 @@ for index in range(UNITS + 2):
     place(unit, index * PITCH, 0)
 
 # the units' implant and extraction blocks would leave slivers between them, so one of each covers the row
-box("psd", -0.2, -0.61, (UNITS + 1) * PITCH + 2.2, 1.115)
-box("ext_block", -0.2, -0.61, (UNITS + 1) * PITCH + 2.2, 1.115)
+box("pSD", -0.2, -0.61, (UNITS + 1) * PITCH + 2.2, 1.115)
+box("EXTBlock", -0.2, -0.61, (UNITS + 1) * PITCH + 2.2, 1.115)
 
 
 def node_side(node):
@@ -90,19 +89,19 @@ def node_side(node):
 for node in range(1, UNITS):
     x1, x2 = node * PITCH + 0.02, (node + 1) * PITCH + 1.98
     if node % 2:
-        box("metal1", x1, 0.635, x2, 1.235)
+        box("Metal1", x1, 0.635, x2, 1.235)
     else:
-        box("metal1", x1, -0.73, x2, -0.13)
+        box("Metal1", x1, -0.73, x2, -0.13)
 
-label("metal1", PITCH + 1.0, PAD_BOTTOM, "vin")
-label("metal1", UNITS * PITCH + 1.0, PAD_TOP, "top")
+label("Metal1", PITCH + 1.0, PAD_BOTTOM, "vin")
+label("Metal1", UNITS * PITCH + 1.0, PAD_TOP, "top")
 
 # dummies tied to the ring
 RING_LEFT, RING_RIGHT = -2.1, (UNITS + 2) * PITCH + 1.0
 for x, outer, ring_x in ((0.0, 0.02, RING_LEFT), ((UNITS + 1) * PITCH, 1.68, RING_RIGHT)):
-    box("metal1", x + outer, -0.43, x + outer + 0.3, 0.935)
+    box("Metal1", x + outer, -0.43, x + outer + 0.3, 0.935)
     for pad_y in (-0.43, 0.635):
-        box("metal1", min(ring_x, x + 0.02), pad_y, max(ring_x + 0.5, x + 1.98), pad_y + 0.3)
+        box("Metal1", min(ring_x, x + 0.02), pad_y, max(ring_x + 0.5, x + 1.98), pad_y + 0.3)
 
 # tap tree columns: level 0 under the taps, levels 1 to 3 under the base
 columns = []
@@ -136,8 +135,8 @@ for column in columns:
     place(nmos, x - 0.15, N_ACTIVE)
 
     # source and drain joined across the pair in metal1
-    vline("metal1", x, N_ACTIVE + 0.25, P_ACTIVE + 0.5, 0.16)
-    vline("metal1", x + 0.83, N_ACTIVE + 0.25, P_ACTIVE + 0.5, 0.16)
+    vline("Metal1", x, N_ACTIVE + 0.25, P_ACTIVE + 0.5, 0.16)
+    vline("Metal1", x + 0.83, N_ACTIVE + 0.25, P_ACTIVE + 0.5, 0.16)
     via1(x, MIDDLE)
     via1(x + 0.83, MIDDLE)
 
@@ -145,23 +144,23 @@ for column in columns:
     for gate_y, poly_y, bus_y, net in (
             (P_ACTIVE + 1.45, P_ACTIVE + 1.18, P_BUS[bus_tracks[column["p_gate"]]], column["p_gate"]),
             (N_ACTIVE - 0.45, N_ACTIVE - 0.18, N_BUS[bus_tracks[column["n_gate"]]], column["n_gate"])):
-        box("poly", x + 0.19, poly_y, x + 0.64, gate_y)
-        box("poly", x + 0.19, gate_y - 0.15, x + 0.80, gate_y + 0.15)
-        square("cont", x + 0.565, gate_y, 0.08)
-        box("metal1", x + 0.415, gate_y - 0.18, x + 0.715, gate_y + 0.18)
+        box("GatPoly", x + 0.19, poly_y, x + 0.64, gate_y)
+        box("GatPoly", x + 0.19, gate_y - 0.15, x + 0.80, gate_y + 0.15)
+        square("Cont", x + 0.565, gate_y, 0.08)
+        box("Metal1", x + 0.415, gate_y - 0.18, x + 0.715, gate_y + 0.18)
         via1(x + 0.565, gate_y)
-        vline("metal2", x + 0.565, gate_y, bus_y, 0.29)
+        vline("Metal2", x + 0.565, gate_y, bus_y, 0.29)
         via2(x + 0.565, bus_y)
         bus_x.setdefault((net, bus_y), []).append(x + 0.565)
 
     # drain leaves to the right of the column, down to its channel track
-    hline("metal2", MIDDLE, x + 0.685, x + 1.545)
-    vline("metal2", x + 1.4, MIDDLE, CHANNEL[channel_tracks[column["drain"]]])
+    hline("Metal2", MIDDLE, x + 0.685, x + 1.545)
+    vline("Metal2", x + 1.4, MIDDLE, CHANNEL[channel_tracks[column["drain"]]])
     via2(x + 1.4, CHANNEL[channel_tracks[column["drain"]]])
     channel_x[column["drain"]].append(x + 1.4)
 
     if column["level"]:
-        vline("metal2", x, MIDDLE, CHANNEL[channel_tracks[column["source"]]])
+        vline("Metal2", x, MIDDLE, CHANNEL[channel_tracks[column["source"]]])
         via2(x, CHANNEL[channel_tracks[column["source"]]])
         channel_x[column["source"]].append(x)
 
@@ -170,20 +169,20 @@ for code, column in enumerate(columns[:TAPS]):
     node = BASE_UNITS + code
     if node < UNITS:
         via1(column["x"], node_side(node))
-        vline("metal2", column["x"], node_side(node), MIDDLE)
+        vline("Metal2", column["x"], node_side(node), MIDDLE)
     else:
         # the last node has no joint, so its via sits on the pad and jogs over to the column
         pad_x = node * PITCH + 1.75
         via1(pad_x, PAD_TOP)
-        vline("metal2", pad_x, PAD_TOP, -1.3)
-        hline("metal2", -1.3, pad_x - 0.1, column["x"] + 0.1, 0.2)
-        vline("metal2", column["x"], -1.3, MIDDLE)
+        vline("Metal2", pad_x, PAD_TOP, -1.3)
+        hline("Metal2", -1.3, pad_x - 0.1, column["x"] + 0.1, 0.2)
+        vline("Metal2", column["x"], -1.3, MIDDLE)
 
 # channel tracks
 for net, xs in channel_x.items():
     y = CHANNEL[channel_tracks[net]]
-    hline("metal3", y, min(xs) - 0.145, max(xs) + 0.145)
-label("metal3", channel_x["tap"][0] + 0.6, CHANNEL[channel_tracks["tap"]], "tap")
+    hline("Metal3", y, min(xs) - 0.145, max(xs) + 0.145)
+label("Metal3", channel_x["tap"][0] + 0.6, CHANNEL[channel_tracks["tap"]], "tap")
 
 # gate buses, the pmos and nmos halves of each joined at the left of its group
 join_x = {"t0": columns[0]["x"] - 1.4, "t0_b": columns[0]["x"] - 2.0}
@@ -191,24 +190,24 @@ for index, net in enumerate(["t1", "t1_b", "t2", "t2_b", "t3", "t3_b"]):
     join_x[net] = BASE_X - 1.0 - 0.6 * index
 for net, x in join_x.items():
     p_y, n_y = P_BUS[bus_tracks[net]], N_BUS[bus_tracks[net]]
-    vline("metal2", x, p_y, n_y)
+    vline("Metal2", x, p_y, n_y)
     for y in (p_y, n_y):
         via2(x, y)
-        hline("metal3", y, x - 0.145, max(bus_x[(net, y)]) + 0.145)
-    label("metal3", x, n_y, net)
+        hline("Metal3", y, x - 0.145, max(bus_x[(net, y)]) + 0.145)
+    label("Metal3", x, n_y, net)
 
 # pmos well with its tap above the gate contacts
 left, right = BASE_X - 5.5, columns[TAPS - 1]["x"] + 2.5
-box("nwell", left, P_ACTIVE - 0.62, right, NTAP_Y + 1.7)
+box("NWell", left, P_ACTIVE - 0.62, right, NTAP_Y + 1.7)
 ntap = layout.create_cell("ntap1", "SG13_dev", {"w": f"{right - left - 1.4:.3f}u", "l": "1u"})
 place(ntap, left + 0.7, NTAP_Y)
-label("metal1", left + 1.5, NTAP_Y + 0.5, "vdda")
-box("thick_oxide", left - 0.5, PTAP_Y - 0.6, right + 0.5, NTAP_Y + 2.2)
+label("Metal1", left + 1.5, NTAP_Y + 0.5, "vdda")
+box("ThickGateOx", left - 0.5, PTAP_Y - 0.6, right + 0.5, NTAP_Y + 2.2)
 
 # substrate ties: a rail under the nmos gates and a ring round the block
 rail = layout.create_cell("ptap1", "SG13_dev", {"w": f"{right - left:.3f}u", "l": "0.5u"})
 place(rail, left, PTAP_Y)
-box("metal1", RING_LEFT, PTAP_Y + 0.05, RING_RIGHT + 0.5, PTAP_Y + 0.45)
+box("Metal1", RING_LEFT, PTAP_Y + 0.05, RING_RIGHT + 0.5, PTAP_Y + 0.45)
 across = layout.create_cell("ptap1", "SG13_dev", {"w": f"{RING_RIGHT - RING_LEFT + 0.5:.3f}u", "l": "0.5u"})
 place(across, RING_LEFT, RING_TOP)
 place(across, RING_LEFT, RING_BOTTOM)
@@ -216,8 +215,8 @@ side = layout.create_cell("ptap1", "SG13_dev", {"w": "0.5u", "l": f"{RING_TOP - 
 place(side, RING_LEFT, RING_BOTTOM + 0.8)
 place(side, RING_RIGHT, RING_BOTTOM + 0.8)
 for x in (RING_LEFT, RING_RIGHT):
-    box("metal1", x + 0.05, RING_BOTTOM + 0.05, x + 0.45, RING_TOP + 0.45)
-    box("psd", x - 0.03, RING_BOTTOM - 0.03, x + 0.53, RING_TOP + 0.53)
-label("metal1", RING_LEFT + 0.25, 0.0, "vss")
+    box("Metal1", x + 0.05, RING_BOTTOM + 0.05, x + 0.45, RING_TOP + 0.45)
+    box("pSD", x - 0.03, RING_BOTTOM - 0.03, x + 0.53, RING_TOP + 0.53)
+label("Metal1", RING_LEFT + 0.25, 0.0, "vss")
 
 layout.write(output)

@@ -1,33 +1,17 @@
 #!/usr/bin/env python3
-"""Merges the parallel fingers of an extracted netlist into one device with m, keeping every capacitor.
-
-Magic writes each finger of a drawn device as an instance of its own, so the drawn op-amp holds
-five times the transistors of its schematic and every whole-circuit run pays for them. Fingers of
-one model, one set of instance parameters and the same nets (drain and source either way round)
-become one instance with m = the count and the mean junction areas and perimeters, so the total
-junction of each net is kept. Series resistor units are left alone.
-
-A finger whose drain and source are one net gets only one side's diffusion from Magic. Its other
-side carries the node's Metal1 area on the first such finger and zero on the rest, where the kit's
-model then estimates both junctions itself. Such a net gets the drawn diffusion of the layout,
-less what its other fingers carry, shared among those fingers.
-"""
-
 import argparse
+import os
 import re
 import sys
 
 import klayout.db as db
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from sg13g2_layers import LAYERS, METALS, VIAS  # noqa: E402
+
 MOS = re.compile(r"^(X\S+) (\S+) (\S+) (\S+) (\S+) (sg13_\w+(?:nmos|pmos)) (.*)$")
 JUNCTION = ("ad", "as", "pd", "ps")
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-
-# layers of SG13G2
-ACTIV, GATPOLY, PSD, NWELL, CONT = (1, 0), (5, 0), (14, 0), (31, 0), (6, 0)
-METALS = [(8, 0), (10, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0)]
-VIAS = [(19, 0), (29, 0), (49, 0), (66, 0), (125, 0), (133, 0)]
-LABEL_TYPES = (2, 25)
 
 # Magic rounds each finger's values to three or four digits
 TOLERANCE = 0.005
@@ -74,12 +58,12 @@ def drawn_junctions(path):
     top = tops[0]
     extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
 
-    def layer(pair):
-        index = layout.find_layer(*pair)
-        return extractor.make_polygon_layer(layout.layer(*pair) if index is None else index, f"{pair[0]}_{pair[1]}")
+    def layer(name):
+        index = layout.find_layer(*LAYERS[name])
+        return extractor.make_polygon_layer(layout.layer(*LAYERS[name]) if index is None else index, name)
 
     # n+ outside the wells and p+ inside them; ties are neither
-    activ, gate, psd, nwell, cont = (layer(pair) for pair in (ACTIV, GATPOLY, PSD, NWELL, CONT))
+    activ, gate, psd, nwell, cont = (layer(name) for name in ("Activ", "GatPoly", "pSD", "NWell", "Cont"))
     source_drain = activ - gate
     kinds = {"n": source_drain - psd - nwell, "p": source_drain & psd & nwell}
     for kind, region in kinds.items():
@@ -87,16 +71,16 @@ def drawn_junctions(path):
         extractor.connect(region)
         extractor.connect(region, cont)
 
-    metals = [layer(pair) for pair in METALS]
-    vias = [layer(pair) for pair in VIAS]
+    metals = [layer(name) for name in METALS]
+    vias = [layer(name) for name in VIAS]
     extractor.connect(cont)
     extractor.connect(cont, metals[0])
-    for index, metal in enumerate(metals):
+    for name, metal in zip(METALS, metals):
         extractor.connect(metal)
-        for datatype in LABEL_TYPES:
-            labels = layout.find_layer(METALS[index][0], datatype)
+        for suffix in (".pin", ".text"):
+            labels = layout.find_layer(*LAYERS[name + suffix])
             if labels is not None:
-                extractor.connect(metal, extractor.make_text_layer(labels, f"{METALS[index][0]}_{datatype}"))
+                extractor.connect(metal, extractor.make_text_layer(labels, name + suffix))
     for index, via in enumerate(vias):
         extractor.connect(via)
         extractor.connect(metals[index], via)
@@ -142,8 +126,10 @@ def read_fingers(lines):
     return fingers, kept
 
 
+# Magic gives a finger whose drain and source are one net only one side's diffusion. The other side
+# carries the node's Metal1 area on the first such finger and zero on the rest, where the kit's model
+# would estimate both junctions itself, so those fingers share what the drawing leaves of the net.
 def mend_junctions(fingers, drawn):
-    """Gives the fingers whose drain and source are one net the drawn diffusion that Magic left out."""
     known, shorted = {}, {}
     for finger in fingers:
         drain, _, source, _ = finger["nets"]
@@ -223,7 +209,7 @@ def merge(lines, drawn):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="Merge the parallel fingers of an extracted netlist.")
     parser.add_argument("netlist", help="extracted netlist, one subcircuit")
     parser.add_argument("output")
     parser.add_argument("--layout", required=True, help="the GDS that was extracted")

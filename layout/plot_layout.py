@@ -1,5 +1,3 @@
-# renders a drawn block to a small PNG with the kit's layer colours
-# klayout -zz -r layout/plot_layout.py -rd gds=build/gds/CELL.gds -rd png=doc/CELL.png
 import os
 
 import pya

@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from run_files import run_files
+from run_files import TableError, read_wrdata, run_files
 
 COLUMNS = ("vv", "iv", "vi", "ii")
 
@@ -18,28 +18,12 @@ class ProbeError(Exception):
 
 
 def read_probe(path):
-    """Reads ngspice wrdata output (single scale, vector names) of vv, iv, vi and ii."""
     try:
-        with open(path) as table:
-            lines = [line.split() for line in table if line.strip()]
-    except OSError as error:
-        raise ProbeError(f"cannot read {path}: {error}") from None
-    if len(lines) < 3:
-        raise ProbeError(f"{path}: no data")
-    header = lines[0]
-    expected = ["frequency"] + [name for column in COLUMNS for name in (column, column)]
-    if [name.lower() for name in header] != expected:
-        raise ProbeError(f"{path}: unexpected columns {header}")
-    try:
-        data = np.array([[float(field) for field in line] for line in lines[1:]])
-    except ValueError:
-        raise ProbeError(f"{path}: a value is not a number") from None
-    if data.shape[1] != len(expected) or not np.all(np.isfinite(data)):
-        raise ProbeError(f"{path}: garbled rows")
-    frequency = data[:, 0]
-    if np.any(np.diff(frequency) <= 0):
-        raise ProbeError(f"{path}: frequency does not increase")
-    vectors = {column: data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k] for k, column in enumerate(COLUMNS)}
+        frequency, data = read_wrdata(path, [name for column in COLUMNS for name in (column, column)],
+                                      scales=("frequency",))
+    except TableError as error:
+        raise ProbeError(str(error)) from None
+    vectors = {column: data[:, 2 * k] + 1j * data[:, 2 * k + 1] for k, column in enumerate(COLUMNS)}
     return frequency, vectors
 
 

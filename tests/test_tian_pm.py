@@ -86,3 +86,21 @@ def test_garbled_probe_file_fails(tmp_path):
     assert tian_pm.main([str(path), "--count", "1"]) == 1
     path.write_text("")
     assert tian_pm.main([str(path), "--count", "1"]) == 1
+
+
+def test_swapped_columns_fail(tmp_path):
+    path = tmp_path / "tian_a.txt"
+    write_probe(path, two_pole(3000, 5e3, 40e6))
+    lines = path.read_text().splitlines()
+    lines[0] = lines[0].replace("iv iv vi vi", "vi vi iv iv")
+    path.write_text("\n".join(lines) + "\n")
+    assert tian_pm.main([str(path), "--count", "1"]) == 1
+
+
+def test_frequency_running_backwards_fails(tmp_path):
+    path = tmp_path / "tian_a.txt"
+    write_probe(path, two_pole(3000, 5e3, 40e6))
+    lines = path.read_text().splitlines()
+    lines[50], lines[51] = lines[51], lines[50]
+    path.write_text("\n".join(lines) + "\n")
+    assert tian_pm.main([str(path), "--count", "1"]) == 1

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Writes the GDS cases for layout/check_rules.py into the folder given (klayout: -rd folder=...)."""
-
 import os
 import sys
 
