@@ -6,7 +6,8 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := grulla_core grulla_opamp grulla_r2
 GDS := $(LAYOUTS:%=build/gds/%.gds)
 MERGED := $(LAYOUTS:%=build/merged/%.spice)
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# two of the kit's PCell scripts share a temporary file, so every KLayout run waits for this lock
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout flock $(CURDIR)/build/klayout.lock klayout -zz
 BENCHES := sfdr pedestal ron ron_trim loop buffer kick edge wakeup pd active model logic flow
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typ
@@ -38,8 +39,7 @@ xschem/grulla_r2.sch: xschem/grulla_r2.py
 
 gds: $(GDS)
 
-# one PCell at a time, so the scripts run one after another
-build/gds/%.gds: layout/%.py
+build/gds/%.gds: layout/%.py layout/sg13g2_layers.py
 	@mkdir -p build/gds
 	$(KLAYOUT) -r $< -rd output=$(CURDIR)/$@
 	@test -s $@ || { echo "$< wrote no layout"; exit 1; }
@@ -52,7 +52,7 @@ merged: $(MERGED)
 build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice
 	signoff extract signoff/$*.toml $*
 
-build/merged/%.spice: build/extracted/%.spice build/gds/%.gds layout/merge_parallel.py
+build/merged/%.spice: build/extracted/%.spice build/gds/%.gds layout/merge_parallel.py layout/sg13g2_layers.py
 	@mkdir -p build/merged
 	$(PYTHON) layout/merge_parallel.py $< $@ --layout build/gds/$*.gds
 
