@@ -33,7 +33,7 @@ build/netlist/%.spice: xschem/%.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 	@! grep -q -i "unconnected\|^\*\*\*\* error" $@ || { echo "$@ has an unconnected pin"; exit 1; }
 
-# the tap tree is typed out by its script; the committed sheet must match it
+# the committed sheet must match what its script types out
 xschem/grulla_r2.sch: xschem/grulla_r2.py
 	$(PYTHON) $< $@
 
@@ -98,7 +98,7 @@ plot: all
 	signoff sim signoff/grulla.toml sfdr --corner typ
 	$(PYTHON) scripts/plot_sfdr.py build/signoff/grulla.sim.sfdr/spec/sfdr/typ doc/sfdr_transient.png
 
-# runs outside CI; each appends its result, failures too, to doc/runs.rst
+# runs outside CI, each appending its result to doc/runs.rst, failures too
 crossings: all
 	$(START)
 	-signoff sim $(RUNS) ron loop buffer pedestal pd --corner $(CROSSINGS) -j 4 --out build/runs/$@ | tee build/runs/$@.log
@@ -111,8 +111,8 @@ build/runs/sfdr_reltol.sp: benches/sfdr.sp
 	grep -q "reltol=1e-6" $@
 	grep -q "^tran 0.5n 68.05u 0 1n uic$$" $@
 
-# the reference at reltol 1e-6 and a 1 ns step limit beside the deck of CI, at every corner; a faster
-# solver setting in the deck stands only while it stays within 0.1 dB of the reference
+# the deck of CI beside a reference at reltol 1e-6 and a 1 ns step limit, at every corner. A faster
+# solver setting in the deck stands only while it stays within 0.1 dB of the reference.
 sfdr-reltol: all build/runs/sfdr_reltol.sp
 	$(START)
 	-signoff sim $(RUNS) sfdr sfdr_reltol --corner typ,slow,fast -j 6 --out build/runs/$@ | tee build/runs/$@.log
@@ -152,8 +152,7 @@ pd-pulse: all
 	-signoff sim $(RUNS) pd_pulse --corner typ --out build/runs/$@ | tee build/runs/$@.log
 	$(RECORD) build/runs/$@.log --run $@ --check "pd_pulse.pd_pulse_failures <= 0" --check "pd_pulse.wake_us <= 2"
 
-# the sampled-output noise, an estimate from .noise; CI judges it as row noise_uv, and this target
-# records its parts at every corner
+# parts of the noise estimate at every corner, whose total CI judges as row noise_uv
 noise: all
 	$(START)
 	-signoff sim $(RUNS) noise --corner typ,slow,fast -j 3 --out build/runs/$@ | tee build/runs/$@.log

@@ -16,7 +16,7 @@ iibias 0 ibias 10u
 ven en 0 {vdd}
 venb en_b 0 0
 vin src 0 {vin_dc}
-* a 1 V step up at 100 ns and back down at 600 ns for the slew rate; 0 V in the AC runs
+* 1 V step up at 100 ns and down at 600 ns, 0 V in the ac runs
 vstep step src pwl(0 0 100n 0 101n 1 600n 1 601n 0)
 rsrc step vh 50
 
@@ -43,7 +43,7 @@ foreach level 0.1 0.6 1.1
   let iv = {$voltage_plot}.iv
   wrdata tian_vin{$level}.txt vv iv vi ii
 end
-* slew rate from 0.1 to 1.1 V and back, 20 to 80% of the output's own step, the worse of the two
+* slew rate, 20 to 80% of the output's own step, worse direction
 alterparam vin_dc = 0.1
 alterparam vac = 0
 alterparam iac = 0

@@ -4,7 +4,7 @@ edge: hold edge of the clock path against the core supply, vddd at its corner va
 .param clk_delay = 20n vddd_step = 10m
 vclose vgo vg 0
 
-* clk from a pulse source at the corner's vddd, so that only the clock path sees the step
+* clk at the corner's own vddd, so only the clock path sees the step
 vclk clk_src 0 pulse(0 {vddd} {clk_delay} 0.1n 0.1n 0.4999u 1u)
 rclk clk_src clk 50
 vddd vddd 0 {vddd + vddd_step}
@@ -21,7 +21,7 @@ xw_dp_b dp_b 0 cparasitic c=10f
 xw_dpd dpd 0 cparasitic c=10f
 xw_clk_a clk_a 0 cparasitic c=15f
 
-* the loop settles through two periods at 0.1 V; the input steps to 1.1 V 50 ns into the third track
+* two periods at 0.1 V for the loop to settle, then 1.1 V from 50 ns into the third track
 vsrc src 0 pwl(0 0.1 {clk_delay+3.05u} 0.1 {clk_delay+3.06u} 1.1)
 rsrc src vin 50
 

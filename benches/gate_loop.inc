@@ -1,12 +1,9 @@
-* gate loop of the sampler, op-amp output vgo and gate line vg left apart for a probe
-* control pins: en, en_b, trk, trk_b, hld, dp, dp_b, dpd, vg_off at vdda level; trim bits from trim.inc
-
 xbias ibias ib_amp ib_buf na nb en en_b vdda 0 grulla_bias
+* op-amp output vgo left apart from the gate line vg, which the deck closes or probes
 xopamp na tap vgo ib_amp en en_b vdda 0 grulla_opamp
 xcore vin vh na vg trk trk_b hld dp dp_b dpd vg_off vdda 0 grulla_core
 xr2 nb vin tap t0 t0_b t1 t1_b t2 t2_b t3 t3_b vdda 0 grulla_r2
 xhold vh 0 grulla_hold
-
 
 * wire loads as in the top level
 xw_vin vin 0 cparasitic c=40f

@@ -10,7 +10,7 @@ ven en 0 {vdd}
 venb en_b 0 0
 iib ib 0 10u
 
-* input common mode and the ac drive, differential first
+* common mode and ac drive, differential first
 vcm cm 0 dc 1.1 ac 0
 vac inp cm dc 0 ac 1
 

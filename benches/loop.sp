@@ -14,8 +14,8 @@ vdp dp 0 0
 vdpb dp_b 0 {vdd}
 vdpd dpd 0 {vdd*track}
 
-* in hold the gate loop's operating point converges only through ngspice's transient fallback, so
-* every point is printed and checked against the state meant before its ac runs
+* in hold the operating point converges only through ngspice's transient fallback, so each point is
+* printed and checked against the state meant before its ac runs
 .nodeset v(vgo)=1.8 v(vg)=1.8
 .control
 set num_threads=1

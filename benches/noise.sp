@@ -1,12 +1,8 @@
 noise: an estimate of the held sample's noise from .noise, track-mode hold node and the buffer alone
-* This is an estimate from small-signal .noise, not a simulation of the sampled noise: ngspice has
-* no periodic noise analysis, so the clocked circuit is taken in two fixed states and added in power.
-* The kit's rppd (r3_cmc) resistors make thermal noise in .noise; ngspice's per-device list
-* (a summary count on the noise line) shows their 'body thermal noise' parts.
 .include $ROOT/benches/trim.inc
 .include $ROOT/benches/gate_loop.inc
 
-* sampling network in track: the gate loop closed, M1 on, the hold cap on vh
+* sampling network in track
 vclose vgo vg 0
 vsrc src 0 dc 0.6 ac 1
 rsrc src vin 50
@@ -17,7 +13,7 @@ vdp dp 0 0
 vdpb dp_b 0 {vdd}
 vdpd dpd 0 {vdd}
 
-* the buffer on a held level, with a bias cell of its own and the DAC load
+* buffer on a held level, with a bias cell of its own
 xbias_buf ibias_buf ib_amp_buf ib_buf_alone na_buf nb_buf en en_b vdda 0 grulla_bias
 iibias_buf 0 ibias_buf 10u
 rna_buf na_buf 0 10k
@@ -30,8 +26,8 @@ xw_vout vout 0 cparasitic c=60f
 .nodeset v(vgo)=2 v(vg)=2
 .control
 set num_threads=1
-* ngspice has no periodic noise analysis: the track-mode noise on vh is what the hold edge
-* freezes, and the buffer adds its own in hold, so the two are added in power
+* ngspice has no periodic noise analysis, so the track-mode noise on vh, which the hold edge freezes,
+* and the buffer's own noise in hold come from two fixed states and are added in power
 noise v(vh) vsrc dec 20 1 10g
 let vh_uv = 1e6*onoise_total
 * each analysis opens a plot of its own, so the first figure crosses over as a variable

@@ -7,12 +7,12 @@ pd: analog-supply current in power-down, clk and clk_seq running
 .include $ROOT/benches/sampler.inc
 .include $ROOT/benches/plain_load.inc
 .include $ROOT/benches/clk_sine.inc
-* rshunt gives floating power-down nodes a path to ground; it adds under 2 nA
+* rshunt gives the floating power-down nodes a path to ground and adds under 2 nA
 .options method=gear rshunt=1e12
 
 .control
 set num_threads=1
-* ngspice cuts trtol to 1 when XSPICE devices are present; the default of 7 runs a quarter faster
+* trtol back to 7, because ngspice cuts it to 1 for the XSPICE devices and then runs a quarter slower
 set xtrtol=7
 save i(vdda)
 tran 1n 10u 0 1n uic

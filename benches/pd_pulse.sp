@@ -9,12 +9,12 @@ pd_pulse: pd raised for 200 ns in mid-hold while sampling, then the second wake-
 .include $ROOT/benches/clk_sine.inc
 * clk falls at 6.52 us, so the pulse starts 250 ns into that hold
 .param t_pulse = 6.77u
-* rshunt gives floating power-down nodes a path to ground; it adds under 2 nA
+* rshunt gives the floating power-down nodes a path to ground and adds under 2 nA
 .options reltol=1e-5 method=gear rshunt=1e12
 
 .control
 set num_threads=1
-* ngspice cuts trtol to 1 when XSPICE devices are present; the default of 7 runs a quarter faster
+* trtol back to 7, because ngspice cuts it to 1 for the XSPICE devices and then runs a quarter slower
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames

@@ -2,14 +2,14 @@ pedestal: held error over DC input levels, gate loop, core, R2, hold cap, clock 
 .include $ROOT/benches/trim.inc
 .include $ROOT/benches/gate_loop.inc
 
-* the buffer on vh, its next stage, with its own load
+* buffer on vh with its own load
 xbuffer vh vout vout ib_buf en en_b vdda 0 grulla_buffer
 xw_vout vout 0 cparasitic c=60f
 .include $ROOT/benches/plain_load.inc
 .param clk_delay = 20n
 vclose vgo vg 0
 
-* clk from the kit buffer on vddd through its level shifter, as in the macro
+* clock path as in the macro
 .include $ROOT/benches/clk_sine.inc
 vddd vddd 0 {vddd}
 xls_clk clk clk_a clk_a_b vddd vdda 0 grulla_clkshift
@@ -22,8 +22,8 @@ xw_dp_b dp_b 0 cparasitic c=10f
 xw_dpd dpd 0 cparasitic c=10f
 xw_clk_a clk_a 0 cparasitic c=15f
 
-* eleven levels from 0.1 to 1.1 V, each held through one clk period; the step comes 50 ns
-* into track and the sample is read 10 ns before the next clk rise
+* eleven levels from 0.1 to 1.1 V, one clk period each
+* each step comes 50 ns into track, and the sample is read 10 ns before the next clk rise
 vsrc src 0 pwl(0 0.1
 + {clk_delay+2.05u} 0.1 {clk_delay+2.06u} 0.2 {clk_delay+3.05u} 0.2 {clk_delay+3.06u} 0.3
 + {clk_delay+4.05u} 0.3 {clk_delay+4.06u} 0.4 {clk_delay+5.05u} 0.4 {clk_delay+5.06u} 0.5
@@ -32,7 +32,7 @@ vsrc src 0 pwl(0 0.1
 + {clk_delay+10.05u} 0.9 {clk_delay+10.06u} 1.0 {clk_delay+11.05u} 1.0 {clk_delay+11.06u} 1.1)
 rsrc src vin 50
 
-* the operating point fails with the clock generator in (see the failures), so the run starts from zero
+* the run starts from zero, because the operating point fails with the clock generator in
 .options reltol=1e-5 method=gear
 .control
 set num_threads=1

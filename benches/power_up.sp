@@ -8,12 +8,12 @@ power_up: vdda 20 us after vddd with pd high and both clocks running, then the r
 .include $ROOT/benches/plain_load.inc
 .include $ROOT/benches/clk_sine.inc
 .param t_vdda = 20u
-* rshunt gives floating power-down nodes a path to ground; it adds under 2 nA
+* rshunt gives the floating power-down nodes a path to ground and adds under 2 nA
 .options reltol=1e-5 method=gear rshunt=1e12
 
 .control
 set num_threads=1
-* ngspice cuts trtol to 1 when XSPICE devices are present; the default of 7 runs a quarter faster
+* trtol back to 7, because ngspice cuts it to 1 for the XSPICE devices and then runs a quarter slower
 set xtrtol=7
 set wr_singlescale
 set wr_vecnames

@@ -8,12 +8,12 @@ vddd_off: whole circuit with the core supply at 0 V and vdda present
 .include $ROOT/benches/plain_load.inc
 .param vddd_on = 0
 vclk clk 0 0
-* rshunt gives floating power-down nodes a path to ground; it adds under 2 nA
+* rshunt gives the floating power-down nodes a path to ground and adds under 2 nA
 .options method=gear rshunt=1e12
 
 .control
 set num_threads=1
-* ngspice cuts trtol to 1 when XSPICE devices are present; the default of 7 runs a quarter faster
+* trtol back to 7, because ngspice cuts it to 1 for the XSPICE devices and then runs a quarter slower
 set xtrtol=7
 save i(vdda) xdut.en_bias xdut.en_amp xdut.loop_on xdut.clk_a xdut.vg
 tran 1n 10u 0 1n uic

@@ -19,18 +19,17 @@ export CORE_AREA = 17.76 18.90 78.24 79.38
 export PLACE_DENSITY = 0.55
 
 # clock tree
-# The Liberty fanout limit of 8 binds the clock nets too, which limits a leaf cluster to 8 sinks.
+# the Liberty fanout limit of 8 binds the clock nets too, so a leaf cluster holds at most 8 sinks
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
 # routing
-# The platform's tracks miss the cell grid and are replaced by tracks at 0.48 um in x and 0.42 um in y.
+# the platform's tracks miss the cell grid, so tracks at 0.48 um in x and 0.42 um in y replace them
 export MAKE_TRACKS = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
 # fill
-# The fill leaves out the decap cells and is placed ahead of detailed routing, so that the router
-# checks it along with the wires.
+# fill without decap cells, placed ahead of detailed routing so that the router checks it with the wires
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export PRE_DETAIL_ROUTE_TCL = $(FLOW_DIR)/fill.tcl
 

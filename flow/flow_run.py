@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Runs the stock OpenROAD flow on the sequencer and prints its routing violations and worst slack at each corner."""
-
 import argparse
 import json
 import math
@@ -147,7 +145,7 @@ def run_flow(folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Run the stock OpenROAD flow on the sequencer.")
     parser.add_argument("--work", help="read the reports of a finished flow in this WORK_HOME instead of running it")
     arguments = parser.parse_args(argv)
     try:

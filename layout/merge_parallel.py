@@ -62,7 +62,7 @@ def drawn_junctions(path):
         index = layout.find_layer(*LAYERS[name])
         return extractor.make_polygon_layer(layout.layer(*LAYERS[name]) if index is None else index, name)
 
-    # n+ outside the wells and p+ inside them; ties are neither
+    # n+ outside the wells and p+ inside them, ties excluded
     activ, gate, psd, nwell, cont = (layer(name) for name in ("Activ", "GatPoly", "pSD", "NWell", "Cont"))
     source_drain = activ - gate
     kinds = {"n": source_drain - psd - nwell, "p": source_drain & psd & nwell}

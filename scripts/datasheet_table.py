@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Writes the datasheet's table of rows from the values of one signoff run, between the table's markers."""
-
 import argparse
 import csv
 import math
@@ -133,7 +131,7 @@ def rewrite(document, lines, commit):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Write the datasheet's table of rows from one signoff run.")
     parser.add_argument("values", help="spec/values.csv of the run")
     parser.add_argument("document", help="the datasheet, with the table's markers")
     parser.add_argument("--limits", action="append", required=True, help="files whose [[spec]] rows are listed")

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Runs the sequencer's self-checking testbench and the reset test in Icarus, around the model."""
-
 import argparse
 import os
 import re
@@ -61,7 +59,7 @@ def run_bench(name, sources, folder):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Run the sequencer's testbench and reset test in Icarus.")
     parser.add_argument("--rtl", default="rtl/grulla_seq.sv", help="the sequencer")
     parser.add_argument("--model", default="model/grulla_sampler.sv", help="the real-number model")
     parser.add_argument("--benches", default="rtl", help="folder of grulla_seq_tb.sv and grulla_seq_reset_tb.sv")

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Pedestal of the held samples against the DC input level: its curvature and HD2 equivalent."""
-
 import argparse
 import math
 import os
@@ -49,7 +47,7 @@ def pedestal(levels, errors, amplitude):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Fit the curvature and HD2 equivalent of the held pedestal.")
     parser.add_argument("record", help="wrdata table of time, v(vin) and v(vh)")
     parser.add_argument("--first", type=float, required=True, help="first read instant, s")
     parser.add_argument("--period", type=float, required=True, help="time between levels, s")

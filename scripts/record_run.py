@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Appends the figures of a signoff sim log and their verdicts to the runs log."""
-
 import argparse
 import datetime
 import re
@@ -44,7 +42,7 @@ def judge(check, figures):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Append the checks of a signoff sim log to the runs log.")
     parser.add_argument("log", help="output of signoff sim")
     parser.add_argument("--run", required=True, help="the make target's name")
     parser.add_argument("--check", action="append", default=[], help="FIGURE OP LIMIT or |A - B| OP LIMIT")

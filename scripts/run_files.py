@@ -1,5 +1,3 @@
-"""Files that a bench run wrote, found by a glob in the run folder."""
-
 import glob
 import os
 

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Phase margin from the two AC runs of a Tian probe, the worst over several operating points."""
-
 import argparse
 import math
 import os
@@ -52,7 +50,7 @@ def phase_margin(frequency, gain):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Print the worst phase margin of Tian probe runs.")
     parser.add_argument("pattern", help="wrdata files, one per operating point (a glob)")
     parser.add_argument("--count", type=int, required=True, help="number of operating points expected")
     arguments = parser.parse_args(argv)
