@@ -103,9 +103,11 @@ range, and it must be raised again before either supply is lost. With vdda absen
 back-powers vdda through R2 and its current source, so vin must stay below vdda + 0.3 V.
 
 After pd falls the sequencer enables the bias, then the op-amp and buffer, then the gate loop, and
-holds the switch in track for three clk_seq cycles while the loop settles. ready rises after the
-first clk fall that comes more than one clk_seq cycle after that count, and the sample of that fall
-is the first valid one. A rise of pd drops ready and every enable at once.
+holds the switch in track for three clk_seq cycles while the loop settles. The clock gate is open
+during the forced track, and the forcing ends at the count's end, so the flagged sample is always
+held by a fall of clk itself. ready rises after the first clk fall that comes more than one clk_seq
+cycle after that count, and the sample of that fall is the first valid one. A rise of pd drops ready
+and every enable at once.
 
 Characteristics
 ---------------
@@ -114,7 +116,9 @@ Every row of the specification and the project's own rows are listed at each cor
 judged at, from the CI run of ``.ci/run`` on a clean clone of commit 36be05d (2026-12-25), in
 which every configuration ended with SIGNOFF PASS. The op-amp, the core (replica, switch and dummy)
 and R2 are simulated from their extracted layouts, capacitance only, with the parallel fingers of a
-device merged. The bias cell, hold capacitor, buffer, clock generator and level shifters are
+device merged. The merge keeps every instance parameter of the fingers, pre_layout=0 among them, so
+the kit's model adds no overlap estimate of its own, and gives each labelled net the source and drain
+diffusion drawn in the GDS. The bias cell, hold capacitor, buffer, clock generator and level shifters are
 schematics with estimated wire loads. Figures marked model come from the real-number model, whose
 parameters the model bench fits from block simulations at the same corner. The logic rows come from
 the sequencer's RTL in Icarus, and the flow rows from the kit's stock OpenROAD flow on the same RTL.
@@ -420,6 +424,16 @@ The model's own figures in the same run, beside the transistors' where the run h
      - 203.4 ohm
      - 187.3 ohm
 
+The second harmonic sets the SFDR at every corner, and it is already present on the hold node, whose
+SFDR is 81.09, 81.14 and 75.82 dB at typical, slow and fast. HD3 lies 94.9, 97.5 and 86.8 dB below
+the carrier at vout. The sfdr deck runs at reltol 1e-5 with a 2 ns step limit, which moved the figure
+by at most 0.03 dB against reltol 1e-6 with a 1 ns limit at every corner (the sfdr-reltol run in the
+runs log). The model's worst long record is the one at 490 kHz and 1.0 Vpp at every corner.
+
+The wake-up figure is set by the case with a 484 kHz input, where the held output still moves during
+the hold, because the drawn core couples vin to vh through about 2.9 fF of wiring and the input keeps
+moving. The figure counts that drift as unsettled. The drift is a linear term and costs no SFDR.
+
 Noise
 -----
 
@@ -465,6 +479,9 @@ Converter's sampling load
 The benches drive the converter's DAC as the converter does: a 2 pF cap_cmim behind a transmission
 gate of sg13_hv devices (about 200 ohm), closed from 20 ns after the hold edge until 10 ns before
 the end of hold, and reset during track to vss and to 1.2 V by turns (``benches/dac_load.inc``).
+The switches are driven at the analog supply's level by pulse sources of their own with 1 ns edges
+through 200 ohm, so the sampling instant is the same at every corner and the macro's supply currents
+stay its own.
 The converter's sampling instant, 2 ns before the DAC switch opens, is where sfdr and wakeup read
 vout. The kick bench runs the buffer alone into the same DAC at 0.1 and 1.1 V and gives the time
 from the switch's closing until vout stays within 0.5 LSB of its value at the sampling instant.
@@ -494,8 +511,8 @@ Supply ripple
 
 The sample clock has a level shifter of its own (grulla_clkshift), in which the hold edge is the
 turn-off of the input device, so the edge hardly moves with vddd. The edge bench drives the clock
-gate, that shifter and the clock generator into the core's switch gates with vddd 10 mV above and
-below its corner value, and takes the hold edge where M1's gate falls through vin + 0.7 V, at 0.1
+gate, that shifter and the clock generator into the core's switch gates, with the gate loop closed
+and vddd 10 mV above and below its corner value, and takes the hold edge where M1's gate falls through vin + 0.7 V, at 0.1
 and 1.1 V in.
 
 .. list-table::
@@ -514,8 +531,9 @@ The row is measured with 0.1 ns edges on clk. The clock gate's input threshold f
 slower clk edge adds to the shift, and clk should come from a driver with fast edges.
 
 ``make ripple`` runs the sfdr bench at slow with 30 mV peak at 109.375 kHz on one supply at a time
-(the ripple run on 49bdba2 in ``doc/runs.rst``). The SFDR scales with the ripple's amplitude where
-the ripple's spur sets it, which gives the ripple that keeps 66 dB:
+(the ripple run on 49bdba2 in ``doc/runs.rst``). On vdda the ripple reaches the floating hold node
+through the buffer's input pair, whose n-well sits on vdda. The SFDR scales with the ripple's
+amplitude where the ripple's spur sets it, which gives the ripple that keeps 66 dB:
 
 .. list-table::
    :header-rows: 1
@@ -539,6 +557,14 @@ Curves
 The curves are drawn by ``scripts/plot_datasheet.py`` (``make datasheet``) from the run folders of
 the CI run named above the table, and each carries that run's commit. The model's sweeps are the
 records that the model bench of that run wrote at each corner.
+
+.. image:: sfdr_transient.png
+
+Two sample periods of the sfdr bench at typical in the same run, with the input, the gate line, the
+hold node and the output. The gate line follows the input while clk is high and through the hold as well, because the
+replica keeps tracking, while the hold node stays flat and the output takes the DAC's kick 20 ns into
+the hold and recovers from it. The plot is drawn by ``scripts/plot_sfdr.py`` from the run's folder
+(``make plot`` runs the bench first).
 
 .. image:: spectrum_typ.png
 
@@ -566,10 +592,106 @@ The wake-up at typical in the case that gives the longest figure: pd falls at 0,
 one. The dotted line is the flagged fall and the dashed line the instant from which the held
 output stays within 0.5 LSB.
 
+Test benches
+------------
+
+The whole-circuit benches (sfdr, wakeup, pd and active) feed vin from a 50 ohm source and each supply
+through 0.5 ohm with an on-chip cap_cmim. sfdr, the model bench's transistor record, wakeup and
+active drive the converter's DAC from vout, as in Converter's sampling load above, while pd and the
+runs outside CI load vout with a plain 2 pF cap_cmim. The benches start from zero supplies in the
+order of the power-up rule, with vddd first, vdda 0.1 us later and pd high until both are up. The
+decks skip the operating point and set ``rshunt`` to 1e12 ohm, which adds less than 2 nA. clk comes
+from a 1 MHz sine squared by a kit buffer, except in wakeup, which uses a pulse source to place a
+clk fall within 0.2 ns of a clk_seq edge. The sfdr bench runs at reltol 1e-5 with a 2 ns step limit
+and stops clk_seq once ready is high. The whole-circuit decks set ngspice's ``xtrtol`` to 7, because
+ngspice otherwise cuts trtol to 1 for the sequencer's XSPICE devices.
+
+The pedestal bench holds eleven DC levels from 0.1 to 1.1 V, one hold each, on the gate loop, core,
+R2, hold capacitor, clock generator and buffer. It prints the held error's bow after a straight-line
+fit (``curvature_uv``) and the HD2 that its quadratic term gives for 1.0 Vpp (``hd2_db``, row
+pedestal_hd2). The loop bench prints each operating point before its AC runs and gives no figure
+unless it is the track or hold state meant. The buffer bench prints the phase margin by a Tian probe
+at 0.1, 0.6 and 1.1 V, and the slew rate of a 1 V step up and down into the 2 pF load.
+
+Model
+-----
+
+``model/grulla_sampler.sv`` is a real-number model of the macro for Icarus, with the macro's pins
+(vin and vout as reals) and the sequencer's own RTL inside it, so the same logic runs in the model
+and in ngspice. It has one process for each part of the signal path:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Equation
+   * - track
+     - vh follows vin through one pole, tau(vin) = (Ron(vin) + Rs)·(CH + Cp)
+   * - hold edge
+     - vh = vin − tau·dvin/dt + p(vin) + k(vin)·dvin/dt + q(vin)·(dvin/dt)²
+   * - in hold
+     - vh moves with vin through the switch's off-state coupling
+   * - buffer
+     - vout = vh + e0 + e1·vh + e2·vh² + e3·vh³, settled with one time constant
+   * - wake-up
+     - bias, op-amp and gate-line states settle from their enables, and the switch's overdrive
+       follows the gate line
+
+The ``model`` bench fits these terms at each corner from block simulations of the drawn blocks
+extracted. Ron comes from a DC sweep with the gate loop closed, p, k and q from held samples of six
+DC levels and of ramps of both slopes at 1.52 V/us through four levels, the buffer's terms from its
+DC transfer, and the settling of the gate line and the buffer from a run that steps the enables
+through their level shifters as the sequencer steps them. The bias and op-amp start (40 ns each),
+the hold node's own load and the switch's overdrive are design values. A term is kept only while its
+coefficient exceeds three standard errors. The fitted parameters stay in the run folder. The bench
+then runs the model on the sfdr bench's 64-sample record and on nine records of 4096 samples (10,
+250 and 490 kHz at 0.2, 0.5 and 1.0 Vpp), and prints the model's wake-up time. At typical it also
+runs the transistors' 64-sample record, started at once beside the characterisation, and prints the
+difference of the two SFDRs. The wake deck's held step at 1.1 V is -2.0 mV against -0.7 mV in the
+pedestal deck, and that difference has not been traced.
+
+Sequencer verification and flow
+-------------------------------
+
+The ``logic`` bench compiles two Icarus testbenches. ``rtl/grulla_seq_tb.sv`` drives the model with
+the sequencer through 32 wake-ups at every clk_seq phase of the clk period (seed 1207) and four
+wake-ups cut short by pd. It checks each enable against counts of its own, the forced track and the
+clock gate, ready's window, and the flagged sample against a second model woken long before, raises
+pd in mid-hold and wakes again. ``rtl/grulla_seq_reset_tb.sv`` starts every flip-flop unknown, raises
+pd with the clocks running and with them stopped, and counts the outputs left unknown. A missing
+clear shows only where it reaches an output. The clk synchroniser refills from clk before it is
+used, so a synchroniser stage left uncleared would pass the reset test.
+
+``flow/flow_run.py`` runs the kit's stock OpenROAD flow on ``rtl/grulla_seq.sv`` with the slow and
+fast Liberty corners, a 16 MHz clock on clk_seq, a 5% derate, pd as an asynchronous input and clk as
+a synchronised data input (``flow/config.mk``, ``flow/grulla_seq.sdc``). The stock reports give only
+the worst slack over both corners, so a hook after the final report (``flow/corner_slack.tcl``)
+writes the setup and hold slack of each corner, and the bench checks their minimum against the stock
+metrics. The final session extracts one set of parasitics, which both corners share, and the
+Liberty files are the flow platform's own (dated June 2025, against November 2025 for the PDK's
+copy).
+
 Layout
 ------
 
-The three drawn blocks, pictured by ``make layout-plots``.
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Drawn as
+   * - grulla_core
+     - one row of 1.9/0.45 um fingers on continuous diffusion, D, MD×4, M1×8, X, M2, X, M1×8, MD×4,
+       D, with D and X on vss, a substrate ring, and the 0.85 pF gate-line capacitor beside the row
+   * - grulla_opamp
+     - the input pair as a common-centroid quad with dummies in an n-well tied to tail, fold sinks
+       and top mirror interdigitated with end dummies, and the nMOS in a substrate ring
+   * - grulla_r2
+     - 43 equal 2 x 0.505 um rppd units in one row (41 and a dummy at each end) with the taps in
+       metal, and the tap tree beside it
+
+``make rules`` measures the latch-up tie distance (LU.b) and the spacing beside wide lines on each
+GDS with the project's own script, beside the kit's DRC deck. The three drawn blocks are pictured by
+``make layout-plots``.
 
 .. image:: layout_grulla_core.png
 

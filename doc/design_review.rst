@@ -3,9 +3,12 @@ Design review
 
 The plan was reviewed against the specification before design work started, and a second review of
 the plan followed. A third review read and simulated the macro as built against the needs of a
-10-bit converter. The cases of the first two reviews were worked by hand, and those of the third
-come from simulations of the built macro. The last column names the bench or run that now covers
-each case, or says that none has run yet.
+10-bit converter, and a fourth did the same for the macro with the quiet buffer, the converter's
+switched DAC and the clock's own level shifter. The plan that answers the fourth review was then
+reviewed by hand. The cases of the first, second and last reviews were worked by hand, and those of
+the third and fourth come from simulations of the built macro. The last column names the bench or
+run that now covers each case, or says that none has run yet. A case still open names the planned
+change that takes it, and the row or run planned to cover it.
 
 .. list-table::
    :header-rows: 1
@@ -92,7 +95,7 @@ each case, or says that none has run yet.
        supply.
      - blocks correct use
      - pd must be high from before vddd rises until both supplies are in range, and again after
-       either supply is lost (README, Ports).
+       either supply is lost (the datasheet's power-up rule).
      - Every whole-circuit bench powers up in that order, vddd first and vdda 0.1 us later with pd
        high. ``make power-up`` brings vdda 20 us after vddd with both clocks running and checks
        that ready stays low and that the first flagged sample is right (see the runs log).
@@ -240,9 +243,141 @@ each case, or says that none has run yet.
        the hold edge is the turn-off of the input device (0.56 ps/mV at slow).
      - ``edge`` at every corner (row edge_ps_per_mv, at most 3), and ``make ripple`` in the runs
        log.
+   * - At the fast corner the gate loop crosses at 2.8 MHz, so the gate line lags the input by 67 mV
+       at its peak slope. The lag's track error (HD2 -85.5 dBc) and hold step (-81.9 dBc) add in
+       phase with the droop's term to the -75.9 dBc that sets the SFDR at fast. The pedestal bench
+       holds DC levels and cannot see it.
+     - costs margin
+     - Open, taken by the gate-line capacitor on vin. Its bottom plate moves onto vin, so the line
+       follows the input through it (82.55 dB at fast and 90.68 dB at typical in a netlist trial),
+       and the loop bench drives vin through 50 ohm.
+     - none has run yet. Row gate_lag_mv at every corner, at most 20 mV, and ``sfdr`` at every
+       corner are planned.
    * - 30 mV peak at 109.375 kHz on vdda at slow takes the SFDR at vout to 60.58 dB and at vh to
-       67.35 dB, with the spur at the ripple's own frequency. The low-noise buffer's input pair has
-       its n-well on vdda, next to the floating hold node.
-     - costs margin in use
-     - None yet. The datasheet limits the ripple on vdda to 16 mV peak at that frequency.
-     - ``make ripple`` in the runs log (failed on vdda, passed on vddd at 77.96 dB).
+       67.35 dB, with the spur at the ripple's own frequency. In AC the floating vh follows vdda at
+       -33.3 dB, because the buffer's input pair has its n-well on vdda and its tail follows vdda at
+       -11.7 dB.
+     - breaks the main figure in use
+     - Open, taken by the buffer redesign. The pair's well is filtered from vdda and held at vdda by
+       a switch while the buffer is off (vh at 81.01 dB under the same ripple in a netlist trial), or
+       an equal fix keeps the pair's headroom at 0.1 V. Until then the datasheet limits the ripple
+       on vdda to 16 mV peak at that frequency.
+     - ``make ripple`` in the runs log (failed on vdda, passed on vddd at 77.96 dB). Row
+       vdda_rejection_db at every corner from a short AC deck, at least 50 dB, is planned.
+   * - With vh driven, vout follows vdda at -41.2 dB at 109 kHz, because the output pMOS has its
+       source on vdda and the Miller capacitor returns to its gate. With the pair's well filtered,
+       vout still reads 65.55 dB under 30 mV. Returning the capacitor to the nMOS cascode's source
+       gave -72 dB in AC, but oscillated near 10 MHz in transient while the Tian probe read over
+       100 degrees.
+     - breaks the main figure in use
+     - Open, taken by the buffer redesign: compensation into a low-impedance node designed for its
+       local loop, or an output driver referenced to vss, each checked by a transient step.
+     - none has run yet. Rows vdda_rejection_db and buffer_overshoot_pct (a 10 mV step at 0.1, 0.6
+       and 1.1 V in a deck of its own, at most 15%) are planned.
+   * - With a plain 2 pF load on vout through track, the wake-up at slow leaves the flagged sample
+       0.63 mV off against 0.49 mV. vout floats near 2 V in power-down, and the output sink's gate
+       line, a 2 pF filter fed by 10 uA, is still 13 mV low at the flagged edge. The pair's tail then
+       moves 11 mV, and its gate capacitance moves the floating vh by 0.37 mV. The switched DAC hides
+       it, because it is disconnected in track.
+     - costs margin
+     - Open, taken by the buffer redesign. The sink's line settles within the count, and vout rests
+       at a defined level in power-down (-0.14 mV in a trial with twice the line's current).
+     - none has run yet. A wakeup case with 2 pF held on vout through track, at every corner, is
+       planned.
+   * - The buffer's output, less its static transfer of vh, still moves at the read by 96.5 uV peak
+       to peak at typical, following the step from the previous sample. The kick bench measured
+       settling toward the value at the read, so it could not see a tail, and the model's buffer
+       was one pole.
+     - costs margin
+     - The kick bench measures toward the settled value of a long hold, and the model gains a term
+       in the step from the previous sample, fitted on the record's own steps driven stiff into the
+       DAC.
+     - row kick_ns, measured toward the settled value of a long hold, and row model_error_db at
+       every corner on the ``sfdr`` bench, which runs the model's fit beside its transistor record.
+   * - The model's HD2 at vh is -80.64 dBc at 35 degrees against the transistors' -81.09 dBc at 51
+       degrees, an error in the level-dependent slope term. Its ramps run at 1.52 V/us at 0.3 and
+       0.9 V, where the sine reaches at most 1.22 V/us, and start 130 ns before the fall, about four
+       loop time constants at typical and 2.4 at fast.
+     - costs margin
+     - k and q are fitted on sine segments at the record's frequency and at one lower frequency.
+     - row model_error_db at every corner, at most 1 dB, on the ``sfdr`` bench, which runs the
+       model's fit beside its transistor record.
+   * - The active current is 361 uA against the plan's 265 uA. The buffer takes 212 uA (103 in its
+       class-A output stage), the op-amp 97 and the bias cell 36, and trimming the buffer's bias
+       legs alone gave 345 uA at the same noise.
+     - costs margin
+     - Open, taken by the buffer redesign, with a class-AB output stage that keeps the kick
+       recovery and the noise at most 150 uV, and by the gate-line capacitor on vin, after which the
+       op-amp's tail is set again.
+     - none has run yet. Row active_current with a 300 uA bar and a 250 uA goal, beside noise_uv,
+       kick_ns and buffer_slew at every corner, is planned.
+   * - With clk stopped 20 us in hold at fast, vh drops 0.964 mV at 1.1 V (48 uV/us), because the
+       floating dummy gate falls 54.8 mV and 1.8% of that reaches vh. Holding the node removed 95%
+       of the droop.
+     - minor
+     - Open, taken by the dummy gate's reset device, which must leak less than the node's
+       junctions.
+     - none has run yet. The droop at every corner in the datasheet, with 5 uV/us aimed for at
+       fast, is planned.
+   * - At 0.1 V out the buffer's class-A sink M16 is 86 mV inside triode at slow and 141 mV at fast,
+       and M11, M12 and M14 keep only 31 to 37 mV at fast.
+     - minor
+     - Open, taken by the buffer redesign. The signal path's devices are saturated over 0.1 to
+       1.1 V at every corner, except the output sink at 0.1 V, where the loop gain keeps the error
+       small and a sink in weak inversion would cost noise at fast.
+     - none has run yet. Row buffer_gain_db, the low-frequency loop gain at 0.1, 0.6 and 1.1 V from
+       the Tian data, at least 60 dB at every corner, is planned.
+   * - Of 143.5 CPU minutes, the model bench's transistor record at typical repeats the sfdr bench's
+       (17 minutes) and the wakeup bench takes 38. KLU made the sfdr deck slower, not faster (more
+       than 1,370 s against 1,007 s at typical), and the drawn buffer and hold capacitor, the supply
+       and feedthrough benches and the plain-load wake case need about 25 minutes more.
+     - costs margin
+     - One transistor record a corner. The sfdr bench runs the model's fit beside its record, and
+       the model bench keeps the fit and the long records without one.
+     - the user CPU time that ``.ci/run`` prints, at most 150 minutes.
+   * - A whole-circuit supply bench, two held inputs after a power-up, takes about 42 us a corner,
+       near 10 CPU minutes at the sfdr deck's 6.5 ms a point. A fault aimed at it reruns it at every
+       corner, about 60 minutes against the 35 left below 150.
+     - costs margin
+     - Open, taken by the buffer redesign. The row comes from a short AC deck of the bias cell,
+       buffer and hold capacitor at every corner, with vh floating for the hold path and driven for
+       the track path, and the well's fault aims at it. The whole-circuit ripple case stays a
+       recorded make target, and each new bench is timed at one corner before it is adopted.
+     - none has run yet. Row vdda_rejection_db and the user CPU time that ``.ci/run`` prints will
+       cover it.
+   * - With every long model record in the sfdr bench, the hold capacitor's slip would aim at a
+       short bench and move no figure of the model, while the specification asks for one circuit
+       fault that does. A slip in a drawn block's schematic alone is caught by LVS, which makes it a
+       layout fault, or no longer reaches the simulation.
+     - blocks a row
+     - A short model bench keeps the fit and the long records without a transistor record, and the
+       hold capacitor's slip stays aimed at its row sfdr_long_fast. A design slip in a drawn block
+       is one patch to its schematic and its layout script, so LVS stays clean and the figure
+       catches it.
+     - the faults check, with the hold capacitor's slip aimed at sfdr_long_fast of the ``model``
+       bench.
+   * - Extraction renumbers the buffer's devices, so a headroom figure read from their operating
+       points fails once the buffer is extracted, and one failed line in the deck of the locked
+       buffer_pm row voids that run at every corner.
+     - blocks a row
+     - Open, taken by the buffer redesign. The buffer's low-frequency loop gain from the Tian data
+       at 0.1, 0.6 and 1.1 V stands for its headroom, and a transient check goes in a deck of its
+       own.
+     - none has run yet. Rows buffer_gain_db and buffer_overshoot_pct are planned.
+   * - A saturated pull-down at 0.1 V out needs a saturation voltage below 0.1 V at 125 C, where
+       4UT is 137 mV, so it runs in weak inversion. That adds about 2.5·kT/CL (84 uV at fast)
+       against 45 uV and takes the fast corner's noise from 143.8 to about 160 uV against 150.
+     - costs margin
+     - Open, taken by the buffer redesign. The output sink at 0.1 V is left out of the headroom
+       requirement, and a lower-current output stage is priced in noise at fast before it is
+       adopted.
+     - none has run yet. noise_uv and buffer_gain_db at every corner will cover it.
+   * - With the capacitor on vin, the loop still supplies the body effect's 0.22 V per volt of the
+       line's slope and the charge of the line's capacitance to fixed nodes, so the lag falls to
+       about 12 mV at fast, not to the trial fit's 0.05 mV per V/us. Cutting the op-amp's tail
+       would raise it.
+     - costs margin
+     - Open, taken by the gate-line capacitor on vin. The lag is measured through the 50 ohm source
+       against a 20 mV limit, which keeps both lag terms under -92 dBc, with 10 mV aimed for, and
+       the op-amp keeps its gm at fast.
+     - none has run yet. Row gate_lag_mv at every corner is planned.

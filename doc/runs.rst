@@ -1,13 +1,31 @@
 Runs outside CI
 ===============
 
-Each make target of the runs outside CI appends its rows here through ``benches/record_run.py``, a
+Each make target of the runs outside CI appends its rows here through ``scripts/record_run.py``, a
 row for each corner and check, failures included. The figure is judged against the limit written
 in the check, which is the specification's limit where the specification has one.
 
+Earlier figures
+---------------
+
+The first complete circuit read 68.8, 74.7 and 67.1 dB SFDR at typical, slow and fast, limited by a
+level-dependent pedestal from the dummy pulse's pass gate. Design failures gives its cause and fix.
+
+With the first buffer the active current was 240 uA. The low-noise buffer, with its loads in strong
+inversion, a 3.0 pF Miller capacitor, a 37 uA tail and a 100 uA output stage, raised it to 361 uA.
+
+With the clock on the enables' level shifter, the edge bench gave 11.16 ps per mV of vddd at slow
+(one run on 9927553, not recorded below), against 0.55 with the clock's own shifter. The design
+review found 64.22 dB SFDR with 30 mV peak at 109.375 kHz on vddd at slow and the shared shifter,
+where the ripple run below reads 77.96 dB.
+
+Recorded runs
+-------------
+
 The dac-timing rows are no make target. Each is one ``signoff sim`` of the bench at typical on the
 commit named, timed before the converter's switched DAC was adopted as the load, with four such runs
-sharing the 8-core machine with other work. The CPU minutes are the user time of each command.
+sharing the 8-core machine with other work. The CPU minutes are the user time of each command. On
+the wakeup bench the switched DAC took 14% more CPU time than the plain capacitor.
 
 .. list-table::
    :header-rows: 1
