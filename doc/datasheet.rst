@@ -112,16 +112,17 @@ and every enable at once.
 Characteristics
 ---------------
 
-Every row of the specification and the project's own rows are listed at each corner they are
-judged at, from the CI run of ``.ci/run`` on a clean clone of commit 36be05d (2026-12-25), in
-which every configuration ended with SIGNOFF PASS. The op-amp, the core (replica, switch and dummy)
-and R2 are simulated from their extracted layouts, capacitance only, with the parallel fingers of a
-device merged. The merge keeps every instance parameter of the fingers, pre_layout=0 among them, so
-the kit's model adds no overlap estimate of its own, and gives each labelled net the source and drain
-diffusion drawn in the GDS. The bias cell, hold capacitor, buffer, clock generator and level shifters are
-schematics with estimated wire loads. Figures marked model come from the real-number model, whose
-parameters the model bench fits from block simulations at the same corner. The logic rows come from
-the sequencer's RTL in Icarus, and the flow rows from the kit's stock OpenROAD flow on the same RTL.
+Every row of the specification and the project's own rows are listed at each corner they are judged
+at, from the CI run of ``.ci/run`` on a clean clone of commit 36be05d (2026-12-25), in which every
+configuration ended with SIGNOFF PASS. The op-amp, the core (replica, switch and dummy) and R2 are
+simulated from their extracted layouts, capacitance only, with the parallel fingers of a device
+merged. The merge keeps every instance parameter of the fingers, pre_layout=0 among them, so the
+kit's model adds no overlap estimate of its own, and gives each labelled net the source and drain
+diffusion drawn in the GDS. The bias cell, hold capacitor, buffer, clock generator and level
+shifters are schematics with estimated wire loads. Figures marked model come from the real-number
+model, whose parameters the model bench fits from block simulations at the same corner. The logic
+rows come from the sequencer's RTL in Icarus, and the flow rows from the kit's stock OpenROAD flow
+on the same RTL.
 
 .. rows begin (written by scripts/datasheet_table.py from the signoff run on commit 36be05d)
 
@@ -426,13 +427,14 @@ The model's own figures in the same run, beside the transistors' where the run h
 
 The second harmonic sets the SFDR at every corner, and it is already present on the hold node, whose
 SFDR is 81.09, 81.14 and 75.82 dB at typical, slow and fast. HD3 lies 94.9, 97.5 and 86.8 dB below
-the carrier at vout. The sfdr deck runs at reltol 1e-5 with a 2 ns step limit, which moved the figure
-by at most 0.03 dB against reltol 1e-6 with a 1 ns limit at every corner (the sfdr-reltol run in the
-runs log). The model's worst long record is the one at 490 kHz and 1.0 Vpp at every corner.
+the carrier at vout. The sfdr deck runs at reltol 1e-5 with a 2 ns step limit, which moved the
+figure by at most 0.03 dB against reltol 1e-6 with a 1 ns limit at every corner (the sfdr-reltol run
+in the runs log). The model's worst long record is the one at 490 kHz and 1.0 Vpp at every corner.
 
 The wake-up figure is set by the case with a 484 kHz input, where the held output still moves during
-the hold, because the drawn core couples vin to vh through about 2.9 fF of wiring and the input keeps
-moving. The figure counts that drift as unsettled. The drift is a linear term and costs no SFDR.
+the hold, because the drawn core couples vin to vh through about 2.9 fF of wiring and the input
+keeps moving. The figure counts that drift as unsettled. The drift is a linear term and costs no
+SFDR.
 
 Noise
 -----
@@ -512,8 +514,8 @@ Supply ripple
 The sample clock has a level shifter of its own (grulla_clkshift), in which the hold edge is the
 turn-off of the input device, so the edge hardly moves with vddd. The edge bench drives the clock
 gate, that shifter and the clock generator into the core's switch gates, with the gate loop closed
-and vddd 10 mV above and below its corner value, and takes the hold edge where M1's gate falls through vin + 0.7 V, at 0.1
-and 1.1 V in.
+and vddd 10 mV above and below its corner value, and takes the hold edge where M1's gate falls
+through vin + 0.7 V, at 0.1 and 1.1 V in.
 
 .. list-table::
    :header-rows: 1
@@ -561,10 +563,10 @@ records that the model bench of that run wrote at each corner.
 .. image:: sfdr_transient.png
 
 Two sample periods of the sfdr bench at typical in the same run, with the input, the gate line, the
-hold node and the output. The gate line follows the input while clk is high and through the hold as well, because the
-replica keeps tracking, while the hold node stays flat and the output takes the DAC's kick 20 ns into
-the hold and recovers from it. The plot is drawn by ``scripts/plot_sfdr.py`` from the run's folder
-(``make plot`` runs the bench first).
+hold node and the output. The gate line follows the input while clk is high and through the hold as
+well, because the replica keeps tracking, while the hold node stays flat and the output takes the
+DAC's kick 20 ns into the hold and recovers from it. The plot is drawn by ``scripts/plot_sfdr.py``
+from the run's folder (``make plot`` runs the bench first).
 
 .. image:: spectrum_typ.png
 
@@ -595,16 +597,16 @@ output stays within 0.5 LSB.
 Test benches
 ------------
 
-The whole-circuit benches (sfdr, wakeup, pd and active) feed vin from a 50 ohm source and each supply
-through 0.5 ohm with an on-chip cap_cmim. sfdr, the model bench's transistor record, wakeup and
-active drive the converter's DAC from vout, as in Converter's sampling load above, while pd and the
-runs outside CI load vout with a plain 2 pF cap_cmim. The benches start from zero supplies in the
-order of the power-up rule, with vddd first, vdda 0.1 us later and pd high until both are up. The
-decks skip the operating point and set ``rshunt`` to 1e12 ohm, which adds less than 2 nA. clk comes
-from a 1 MHz sine squared by a kit buffer, except in wakeup, which uses a pulse source to place a
-clk fall within 0.2 ns of a clk_seq edge. The sfdr bench runs at reltol 1e-5 with a 2 ns step limit
-and stops clk_seq once ready is high. The whole-circuit decks set ngspice's ``xtrtol`` to 7, because
-ngspice otherwise cuts trtol to 1 for the sequencer's XSPICE devices.
+The whole-circuit benches (sfdr, wakeup, pd and active) feed vin from a 50 ohm source and each
+supply through 0.5 ohm with an on-chip cap_cmim. sfdr, the model bench's transistor record, wakeup
+and active drive the converter's DAC from vout, as in Converter's sampling load above, while pd and
+the runs outside CI load vout with a plain 2 pF cap_cmim. The benches start from zero supplies in
+the order of the power-up rule, with vddd first, vdda 0.1 us later and pd high until both are up.
+The decks skip the operating point and set ``rshunt`` to 1e12 ohm, which adds less than 2 nA. clk
+comes from a 1 MHz sine squared by a kit buffer, except in wakeup, which uses a pulse source to
+place a clk fall within 0.2 ns of a clk_seq edge. The sfdr bench stops clk_seq once ready is high.
+The whole-circuit decks set ngspice's ``xtrtol`` to 7, because ngspice otherwise cuts trtol to 1 for
+the sequencer's XSPICE devices.
 
 The pedestal bench holds eleven DC levels from 0.1 to 1.1 V, one hold each, on the gate loop, core,
 R2, hold capacitor, clock generator and buffer. It prints the held error's bow after a straight-line
@@ -657,10 +659,10 @@ The ``logic`` bench compiles two Icarus testbenches. ``rtl/grulla_seq_tb.sv`` dr
 the sequencer through 32 wake-ups at every clk_seq phase of the clk period (seed 1207) and four
 wake-ups cut short by pd. It checks each enable against counts of its own, the forced track and the
 clock gate, ready's window, and the flagged sample against a second model woken long before, raises
-pd in mid-hold and wakes again. ``rtl/grulla_seq_reset_tb.sv`` starts every flip-flop unknown, raises
-pd with the clocks running and with them stopped, and counts the outputs left unknown. A missing
-clear shows only where it reaches an output. The clk synchroniser refills from clk before it is
-used, so a synchroniser stage left uncleared would pass the reset test.
+pd in mid-hold and wakes again. ``rtl/grulla_seq_reset_tb.sv`` starts every flip-flop unknown,
+raises pd with the clocks running and with them stopped, and counts the outputs left unknown. A
+missing clear shows only where it reaches an output. The clk synchroniser refills from clk before it
+is used, so a synchroniser stage left uncleared would pass the reset test.
 
 ``flow/flow_run.py`` runs the kit's stock OpenROAD flow on ``rtl/grulla_seq.sv`` with the slow and
 fast Liberty corners, a 16 MHz clock on clk_seq, a 5% derate, pd as an asynchronous input and clk as
