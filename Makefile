@@ -27,7 +27,7 @@ netlists: $(NETLISTS)
 
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist $(HOME)/.xschem
-	cd xschem && xschem --rcfile $(XSCHEMRC) -n -s -q -x \
+	cd xschem && PDK=ihp-sg13g2 xschem --rcfile $(XSCHEMRC) -n -s -q -x \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o $(CURDIR)/build/netlist -N $*.spice $*.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
