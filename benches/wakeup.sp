@@ -1,6 +1,5 @@
 wakeup: power-down release to the first flagged sample, one phase and input
-.param vin_dc = 1.1 vin_amp = 0 fin = 484.375k vin_phase = 0 t_pd = 0.8625u clk_delay = 62.7n
-.param seq_pulses = 52
+.param vin_dc = 1.1 vin_amp = 0 fin = 484.375k vin_phase = 0 t_pd = 0.8625u clk_delay = 62.7n seq_pulses = 30
 .include $ROOT/build/rtl/grulla_seq_cosim.model
 .include $ROOT/spice/grulla_sampler.spice
 .include $ROOT/benches/trim.inc
@@ -20,8 +19,8 @@ set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 save clk ready vin vout
-* wakeup_run.py sets the stop time of each case
-tran 0.5n 10.1u 0 1n uic
+* wakeup_run.py sets each case's line above and its stop time
+tran 0.5n 3.0557u 0 1n uic
 wrdata wake.txt v(clk) v(ready) v(vin) v(vout)
 .endc
 .end

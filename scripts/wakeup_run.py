@@ -1,10 +1,6 @@
 #!/usr/bin/env python3
-"""Runs the wakeup deck once for each release phase and input, then measures the wake-up time.
-
-ngspice cannot reset a d_cosim instance or hold two Icarus instances, so each case is a run of its own.
-"""
-
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -15,6 +11,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import wakeup_settle  # noqa: E402
 
 CLK_SEQ = 62.5e-9
+CLK_PERIOD = 1e-6
 # the clk_seq edge at 1.5625 us that opens ready's window, and the clk falls 0.2 ns either side
 WINDOW_EDGE = 1.5625e-6
 PHASES = {"first": 0.2e-9, "missed": -0.2e-9}
@@ -23,6 +20,10 @@ INPUTS = {"low": (0.1, 0.0), "high": (1.1, 0.0), "sine": (0.6, 0.5)}
 # the sweep: every clk_seq phase of the clk fall against the window edge, 1.1 V input
 SWEEP_PHASES = {f"phase{k:02d}": -0.2e-9 + k * CLK_SEQ for k in range(16)}
 SWEEP_INPUTS = {"high": INPUTS["high"]}
+# clk_seq rises from a clk fall to ready: two synchroniser flops, then ready's own
+READY_EDGES = 3
+# a run stops this long after its last read, before the next track edge
+RECORD_END = 5e-9
 
 
 def sequencer_parameters(path):
@@ -36,34 +37,40 @@ def sequencer_parameters(path):
 
 
 def window_edge_count(parameters):
-    """clk_seq edges from the release to the one after which ready accepts a clk fall.
-
-    Two synchroniser edges and one to raise bias_en, then COUNT_END edges of the count, then
-    HOLD_GUARD - 2 (the clk synchroniser's own two edges are counted in the guard).
-    """
+    """clk_seq edges from the release to the one after which ready accepts a clk fall."""
+    # one edge raises bias_en after the pd synchroniser's two; the guard counts from the count's end
     count_end = parameters["AMP_DELAY"] + parameters["LOOP_DELAY"] + parameters["FORCE_LENGTH"]
     return 1 + count_end + parameters["HOLD_GUARD"]
 
 
 def flagged_fall(offset):
     """The clk fall that ready flags, for a fall offset from the window edge."""
-    return WINDOW_EDGE + offset if offset > 0 else WINDOW_EDGE + 1e-6 + offset
+    return WINDOW_EDGE + offset if offset > 0 else WINDOW_EDGE + CLK_PERIOD + offset
 
 
-def stop_time(offset):
-    """The run ends 0.1 us after the read of the last steady-state sample."""
-    return flagged_fall(offset) + max(wakeup_settle.STEADY_SAMPLES) * 1e-6 + wakeup_settle.HOLD_READ + 0.1e-6
+def seq_pulses(fall):
+    """clk_seq pulses through ready's rise after the flagged fall, with one edge more for a fall
+    that lands too close to an edge to be caught by it."""
+    return math.floor(fall / CLK_SEQ) + 1 + READY_EDGES + 1
+
+
+def steady_samples(amplitude):
+    return wakeup_settle.steady_terms(amplitude > 0)
+
+
+def stop_time(offset, amplitude):
+    return flagged_fall(offset) + steady_samples(amplitude) * CLK_PERIOD + wakeup_settle.HOLD_READ + RECORD_END
 
 
 def case_line(release, offset, level, amplitude):
-    """The deck's parameter line for one case: the release 12.5 ns before a clk_seq edge, the clk
-    fall offset from the window edge, and a sine crossing its mid-level upwards at the flagged fall."""
+    """The deck's parameter line: the release 12.5 ns before a clk_seq edge, the clk fall offset from
+    the window edge, a sine crossing its mid-level upwards at the flagged fall, and clk_seq's pulses."""
     fall = flagged_fall(offset)
     phase = (-360.0 * FIN * fall) % 360.0
     # the bench's clk falls at clk_delay + 0.5 us and every 1 us after
     clk_delay = WINDOW_EDGE + offset - 1.5e-6
     return (f".param vin_dc = {level} vin_amp = {amplitude} fin = {FIN:g} vin_phase = {phase:.4f} "
-            f"t_pd = {release:.6g} clk_delay = {clk_delay:.6g}")
+            f"t_pd = {release:.6g} clk_delay = {clk_delay:.6g} seq_pulses = {seq_pulses(fall)}")
 
 
 def case_deck(template, root, name, line, stop):
@@ -75,7 +82,7 @@ def case_deck(template, root, name, line, stop):
     body, count = re.subn(r"^\.param vin_dc = .*$", line, body, flags=re.M)
     if count != 1:
         raise SystemExit("wakeup_run: the deck's case line is missing")
-    body, count = re.subn(r"^tran 0\.5n \S+ ", f"tran 0.5n {stop:.4g} ", body, flags=re.M)
+    body, count = re.subn(r"^tran 0\.5n \S+ ", f"tran 0.5n {stop:.6g} ", body, flags=re.M)
     if count != 1:
         raise SystemExit("wakeup_run: the deck's tran line is missing")
     body = body.replace("wrdata wake.txt", f"wrdata wake_{name}.txt")
@@ -92,7 +99,7 @@ def run(folder, name, deck):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="the wakeup deck at each release phase and input, then the wake-up time")
     parser.add_argument("--sweep", action="store_true", help="all 16 clk_seq phases of the clk fall, 1.1 V input")
     parser.add_argument("--workers", type=int, default=1, help="ngspice runs at once")
     arguments = parser.parse_args(argv)
@@ -103,8 +110,11 @@ def main(argv=None):
         template = handle.read()
     edges = window_edge_count(sequencer_parameters(os.path.join(root, "rtl", "grulla_seq.sv")))
     release = WINDOW_EDGE - (edges - 1) * CLK_SEQ - 0.2 * CLK_SEQ
+
+    # one run a case: ngspice can neither reset a d_cosim instance nor hold two Icarus instances
     cases = {f"{phase}_{label}": case_deck(template, root, f"{phase}_{label}",
-                                           case_line(release, offset, level, amplitude), stop_time(offset))
+                                           case_line(release, offset, level, amplitude),
+                                           stop_time(offset, amplitude))
              for phase, offset in phases.items() for label, (level, amplitude) in inputs.items()}
     with ThreadPoolExecutor(max_workers=arguments.workers) as pool:
         results = list(pool.map(lambda item: run(folder, *item), cases.items()))
@@ -113,8 +123,7 @@ def main(argv=None):
     if failed or missing:
         print(f"wakeup_run: ngspice failed on {failed or missing}", file=sys.stderr)
         return 1
-    names = sorted(cases)
-    releases = [str(release)] * len(names)
+    releases = [str(release)] * len(cases)
     return wakeup_settle.main([os.path.join(folder, "wake_*.txt"), "--release", *releases])
 
 

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Wake-up time: power-down release to the first sample flagged by ready that is settled and correct."""
-
 import argparse
 import os
 import sys
@@ -8,11 +6,13 @@ import sys
 import numpy as np
 
 from run_files import run_files
+from settling import BAND, LSB, crossings, last_outside
 
-LSB = 1.0 / 1024
 COLUMNS = ["time", "v(clk)", "v(ready)", "v(vin)", "v(vout)"]
 HOLD_READ = 0.488e-6
-STEADY_SAMPLES = range(2, 6)
+STEADY_LIMIT = 5
+# a DC input moves by the sampler's kicks alone, some 20 mV through the source resistance
+MOVING_INPUT = 0.1
 
 
 class WakeError(Exception):
@@ -38,13 +38,9 @@ def read_case(path):
     return {name: data[:, k] for k, name in enumerate(COLUMNS)}
 
 
-def crossings(time, signal, rising):
-    level = 0.5 * (np.max(signal) + np.min(signal))
-    above = signal > level
-    edges = np.nonzero(above[1:] != above[:-1])[0]
-    edges = [k for k in edges if above[k + 1] == rising]
-    return np.array([time[k] + (level - signal[k]) * (time[k + 1] - time[k]) / (signal[k + 1] - signal[k])
-                     for k in edges])
+def steady_terms(moving):
+    """Steady-state samples a case needs: an offset, and for a moving input a gain and the slope's term."""
+    return 3 if moving else 1
 
 
 def wake_time(case, release):
@@ -63,8 +59,14 @@ def wake_time(case, release):
     if not flagged or falls[flagged[-1]] < release:
         raise WakeError("no hold edge after the release precedes ready")
     first = flagged[-1]
-    if first + max(STEADY_SAMPLES) >= len(falls) or falls[first + max(STEADY_SAMPLES)] + HOLD_READ > time[-1]:
-        raise WakeError("the record ends before the steady-state samples")
+
+    # steady state from the whole samples after the flagged one
+    steady = [k for k in range(first + 1, min(len(falls), first + 1 + STEADY_LIMIT))
+              if falls[k] + HOLD_READ <= time[-1]]
+    moving = np.ptp(case["v(vin)"][time >= falls[first]]) > MOVING_INPUT
+    if len(steady) < steady_terms(moving):
+        raise WakeError(f"the record holds {len(steady)} steady-state samples after the flagged one, "
+                        f"and this input needs {steady_terms(moving)}")
 
     def error(k):
         return at("v(vout)", falls[k] + HOLD_READ) - at("v(vin)", falls[k])
@@ -72,32 +74,26 @@ def wake_time(case, release):
     def slope(k):
         return (at("v(vin)", falls[k] + 1e-9) - at("v(vin)", falls[k] - 1e-9)) / 2e-9
 
-    # a steady-state sample differs from vin at the clk fall by an offset, a gain error and the
-    # aperture delay times the input slope; fit those on the later samples
-    steady = [first + offset for offset in STEADY_SAMPLES]
+    # a steady sample differs from vin at its clk fall by an offset, a gain error and the
+    # aperture delay times the input's slope
     terms = [lambda k: 1.0]
-    for term, spread in ((lambda k: at("v(vin)", falls[k]), 0.05), (slope, 0.05e6)):
-        if np.ptp([term(k) for k in steady]) > spread:
-            terms.append(term)
+    if moving:
+        terms += [lambda k: at("v(vin)", falls[k]), slope]
     basis = np.array([[term(k) for term in terms] for k in steady])
     weights = np.linalg.lstsq(basis, np.array([error(k) for k in steady]), rcond=None)[0]
-
-    def expected(k):
-        return float(np.dot(weights, [term(k) for term in terms]))
-
-    deviation = error(first) - expected(first)
-    if abs(deviation) > 0.5 * LSB:
+    deviation = error(first) - float(np.dot(weights, [term(first) for term in terms]))
+    if abs(deviation) > BAND:
         raise WakeError(f"the flagged sample at {falls[first] * 1e6:.4f} us is off steady state by "
                         f"{deviation * 1e3:.3f} mV, more than 0.5 LSB")
+
     read = falls[first] + HOLD_READ
-    window = (time >= falls[first]) & (time <= read)
-    outside = np.nonzero(np.abs(case["v(vout)"][window] - at("v(vout)", read)) > 0.5 * LSB)[0]
-    settled = time[window][outside[-1]] if len(outside) else falls[first]
+    settled = last_outside(time, case["v(vout)"], falls[first], read, at("v(vout)", read))
     return settled - release, falls[first], deviation
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="wake-up time: power-down release to the first flagged "
+                                                 "sample that is settled and correct")
     parser.add_argument("pattern", help="wrdata files of time, clk, ready, vin and vout, one per case (a glob)")
     parser.add_argument("--release", type=float, nargs="+", required=True,
                         help="power-down release of each case, s, in the sorted order of the files")
