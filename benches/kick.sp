@@ -1,8 +1,4 @@
 kick: buffer alone into the converter's switched 2 pF DAC, settling after the switch closes
-* vout held at 0.1 V and at 1.1 V; the include closes the DAC switch 0.52 us into each 1 us period
-* and resets the plate in between, to vss at 1 us and to 1.2 V at 2 us, so the record holds a
-* closing from the plate's operating point (0 V), one after a reset to vss and one after a reset
-* to 1.2 V; the post script takes the worst settling time of all six
 .param vin_dc = 0.1 clk_delay = 0
 .include $ROOT/benches/dac_load.inc
 
@@ -12,8 +8,7 @@ xw_out vout 0 cparasitic c=60f
 xw_vh vh 0 cparasitic c=30f
 rna na 0 10k
 rnb nb 0 10k
-* the plate has no DC path while every switch is off: 1 Gohm gives the operating point one
-* (0 V) and moves the plate by less than 1 mV over the record
+* the plate has no DC path while every switch is off; 1 Gohm gives the operating point one
 rdac_dc dac 0 1g
 
 vdda vdda 0 {vdd}
@@ -30,8 +25,18 @@ set wr_vecnames
 foreach level 0.1 1.1
   alterparam vin_dc = $level
   reset
+  * closings from the plate at 0 V, after a reset to vss and after one to 1.2 V
   tran 0.1n 3u
   wrdata kick_vin{$level}.txt v(vout) v(dac_on)
+
+  * one closing held 4 us with the resets off, for vout's settled value
+  let gate_high = @vdac_supply[dc]
+  alter @vdac_on[pulse] = [ 0 $&gate_high 0.52u 1n 1n 4u 10u ]
+  alter @vdac_on_b[pulse] = [ $&gate_high 0 0.52u 1n 1n 4u 10u ]
+  alter @vreset_low[pulse] = [ 0 $&gate_high 10u 1n 1n 12n 10u ]
+  alter @vreset_high[pulse] = [ 0 $&gate_high 10u 1n 1n 12n 10u ]
+  tran 1n 5u
+  wrdata kick_settled_vin{$level}.txt v(vout) v(dac_on)
 end
 .endc
 .end

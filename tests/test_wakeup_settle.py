@@ -16,9 +16,9 @@ OFFSET = 3e-3
 FIN = 484.375e3
 
 
-def waveform(release=0.3e-6, ready_after=2, dc=None, wrong_by=0.0, tau=TAU):
-    """clk, ready, vin and vout of an ideal sampler that holds 0 V until the flagged hold edge."""
-    time = np.arange(0, END, STEP)
+def waveform(release=0.3e-6, ready_after=2, dc=None, wrong_by=0.0, tau=TAU, end=END):
+    """An ideal sampler that holds 0 V until the flagged hold edge."""
+    time = np.arange(0, end, STEP)
     phase = time % 1e-6
     clk = 1.2 * np.clip(0.5 + (0.5e-6 - phase) / (2 * STEP), 0, 1) * (phase > 2 * STEP)
     vin = np.full_like(time, dc) if dc is not None else 0.6 + 0.5 * np.sin(2 * math.pi * FIN * time)
@@ -33,6 +33,11 @@ def waveform(release=0.3e-6, ready_after=2, dc=None, wrong_by=0.0, tau=TAU):
     hold = (time >= flagged) & (time < flagged + 0.5e-6)
     vout[hold] = value * (1 - np.exp(-(time[hold] - flagged) / tau))
     return {"time": time, "v(clk)": clk, "v(ready)": ready, "v(vin)": vin, "v(vout)": vout}, flagged
+
+
+def steady_end(ready_after, samples):
+    """A record that ends just after the read of the given number of samples past the flagged one."""
+    return 0.5e-6 + 1e-6 * (ready_after + samples) + wakeup_settle.HOLD_READ + 5e-9
 
 
 def expected_wake(case, fall, release):
@@ -106,3 +111,33 @@ def test_missing_and_garbled_files_fail(tmp_path):
     lines[100] = lines[100][:20]
     path.write_text("\n".join(lines) + "\n")
     assert wakeup_settle.main([str(path), "--release", "0.3e-6"]) == 1
+
+
+@pytest.mark.parametrize("dc, samples", [(0.1, 1), (1.1, 1), (None, 3)])
+def test_shortest_record_for_the_input(dc, samples):
+    long, flagged = waveform(dc=dc)
+    short, _ = waveform(dc=dc, end=steady_end(2, samples))
+    wake, edge, deviation = wakeup_settle.wake_time(short, 0.3e-6)
+    assert edge == pytest.approx(flagged, abs=2e-9)
+    assert wake == pytest.approx(wakeup_settle.wake_time(long, 0.3e-6)[0], abs=1e-12)
+    assert abs(deviation) < 0.1e-3
+
+
+@pytest.mark.parametrize("wrong_by", [0.3e-3, -0.3e-3])
+def test_sine_deviation_from_three_samples(wrong_by):
+    case, _ = waveform(wrong_by=wrong_by, end=steady_end(2, 3))
+    assert wakeup_settle.wake_time(case, 0.3e-6)[2] == pytest.approx(wrong_by, abs=0.05e-3)
+
+
+@pytest.mark.parametrize("wrong_by", [0.6e-3, -0.6e-3])
+def test_wrong_sample_fails_with_one_steady_sample(wrong_by):
+    case, _ = waveform(dc=0.1, wrong_by=wrong_by, end=steady_end(2, 1))
+    with pytest.raises(wakeup_settle.WakeError, match="flagged sample"):
+        wakeup_settle.wake_time(case, 0.3e-6)
+
+
+@pytest.mark.parametrize("dc, samples", [(0.1, 0), (None, 2), (None, 1)])
+def test_too_few_steady_samples_fail(dc, samples):
+    case, _ = waveform(dc=dc, end=steady_end(2, samples))
+    with pytest.raises(wakeup_settle.WakeError, match="steady-state samples"):
+        wakeup_settle.wake_time(case, 0.3e-6)
