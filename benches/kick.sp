@@ -8,7 +8,7 @@ xw_out vout 0 cparasitic c=60f
 xw_vh vh 0 cparasitic c=30f
 rna na 0 10k
 rnb nb 0 10k
-* the plate has no DC path while every switch is off; 1 Gohm gives the operating point one
+* 1 Gohm gives the plate a DC path while every switch is off
 rdac_dc dac 0 1g
 
 vdda vdda 0 {vdd}

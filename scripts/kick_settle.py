@@ -22,7 +22,7 @@ class KickError(Exception):
 
 
 def edges(time, gate):
-    """Closing and opening instants of the switch: the gate's crossings of half its swing."""
+    """Closing and opening instants of the switch, where its gate crosses half its swing."""
     if np.max(gate) - np.min(gate) <= 0:
         raise KickError("the switch's gate never moves")
     return crossings(time, gate, rising=True), crossings(time, gate, rising=False)

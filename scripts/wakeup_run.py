@@ -20,7 +20,7 @@ INPUTS = {"low": (0.1, 0.0), "high": (1.1, 0.0), "sine": (0.6, 0.5)}
 # the sweep: every clk_seq phase of the clk fall against the window edge, 1.1 V input
 SWEEP_PHASES = {f"phase{k:02d}": -0.2e-9 + k * CLK_SEQ for k in range(16)}
 SWEEP_INPUTS = {"high": INPUTS["high"]}
-# clk_seq rises from a clk fall to ready: two synchroniser flops, then ready's own
+# clk_seq rises from a clk fall until ready rises
 READY_EDGES = 3
 # a run stops this long after its last read, before the next track edge
 RECORD_END = 5e-9
@@ -38,7 +38,7 @@ def sequencer_parameters(path):
 
 def window_edge_count(parameters):
     """clk_seq edges from the release to the one after which ready accepts a clk fall."""
-    # one edge raises bias_en after the pd synchroniser's two; the guard counts from the count's end
+    # bias_en rises one edge after the pd synchroniser's two, and the guard counts from the count's end
     count_end = parameters["AMP_DELAY"] + parameters["LOOP_DELAY"] + parameters["FORCE_LENGTH"]
     return 1 + count_end + parameters["HOLD_GUARD"]
 
@@ -49,8 +49,7 @@ def flagged_fall(offset):
 
 
 def seq_pulses(fall):
-    """clk_seq pulses through ready's rise after the flagged fall, with one edge more for a fall
-    that lands too close to an edge to be caught by it."""
+    """clk_seq pulses until ready rises after the flagged fall, one more where the synchroniser misses the nearest edge."""
     return math.floor(fall / CLK_SEQ) + 1 + READY_EDGES + 1
 
 
@@ -63,8 +62,7 @@ def stop_time(offset, amplitude):
 
 
 def case_line(release, offset, level, amplitude):
-    """The deck's parameter line: the release 12.5 ns before a clk_seq edge, the clk fall offset from
-    the window edge, a sine crossing its mid-level upwards at the flagged fall, and clk_seq's pulses."""
+    """The deck's parameter line for one case, with the sine crossing its mid-level upwards at the flagged fall."""
     fall = flagged_fall(offset)
     phase = (-360.0 * FIN * fall) % 360.0
     # the bench's clk falls at clk_delay + 0.5 us and every 1 us after
@@ -111,7 +109,7 @@ def main(argv=None):
     edges = window_edge_count(sequencer_parameters(os.path.join(root, "rtl", "grulla_seq.sv")))
     release = WINDOW_EDGE - (edges - 1) * CLK_SEQ - 0.2 * CLK_SEQ
 
-    # one run a case: ngspice can neither reset a d_cosim instance nor hold two Icarus instances
+    # one run a case, since ngspice can neither reset a d_cosim instance nor hold two Icarus instances
     cases = {f"{phase}_{label}": case_deck(template, root, f"{phase}_{label}",
                                            case_line(release, offset, level, amplitude),
                                            stop_time(offset, amplitude))

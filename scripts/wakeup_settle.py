@@ -33,13 +33,13 @@ def read_case(path):
         raise WakeError(f"{path}: a value is not a number") from None
     if data.shape[1] != len(COLUMNS) or not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
         raise WakeError(f"{path}: garbled rows")
-    # ngspice can write a breakpoint twice; keep the later point
+    # keep the later of a breakpoint that ngspice wrote twice
     data = data[np.append(np.diff(data[:, 0]) > 0, True)]
     return {name: data[:, k] for k, name in enumerate(COLUMNS)}
 
 
 def steady_terms(moving):
-    """Steady-state samples a case needs: an offset, and for a moving input a gain and the slope's term."""
+    """Steady-state samples that a case needs, one for each term of its fit."""
     return 3 if moving else 1
 
 

@@ -22,8 +22,8 @@ def gate_pulse(time, start, stop):
 
 
 def record(level=0.1, kicks=(0.0, -0.4, 0.5), tau=TAU, ringing=0.0, tail=0.0, tail_tau=1e-6, end=END):
-    """An ideal buffer: each closing kicks vout by the given step, which decays with tau, with an
-    optional 10 MHz ringing and a slow tail that the switch's opening does not end."""
+    """An ideal buffer whose vout each closing kicks by the given step, decaying with tau, with an
+    optional 10 MHz ringing and a slow tail that outlasts the hold."""
     time = np.arange(0, end, STEP)
     gate = np.zeros_like(time)
     vout = np.full_like(time, level)
@@ -85,7 +85,7 @@ def test_settling_of_each_closing():
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_tail_is_measured_toward_the_settled_value(sign):
-    # a 0.4 mV tail with 1 us time constant: under 0.5 LSB from the start, still 0.25 mV at the read
+    # a 0.4 mV tail of 1 us stays inside the band and leaves 0.25 mV at the read
     time, vout, gate = record(kicks=(0.0, 0.0, 0.0), tail=sign * 0.4e-3)
     found = kick_settle.kicks(time, vout, gate, 0.1)
     for closing, settle, residual, peak in found[:1]:
