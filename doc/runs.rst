@@ -27,6 +27,11 @@ commit named, timed before the converter's switched DAC was adopted as the load,
 sharing the 8-core machine with other work. The CPU minutes are the user time of each command. On
 the wakeup bench the switched DAC took 14% more CPU time than the plain capacitor.
 
+The wakeup-timing rows are no make target either. Each is one ``signoff sim`` of the wakeup bench
+on the commit named, with the three corners run at once beside other work, before and after its
+records were shortened. The wake-up figure is the same to 1 ns at every corner, and the three
+corners took 35.9 and then 19.7 CPU minutes.
+
 .. list-table::
    :header-rows: 1
    :widths: 12 10 14 12 40 12
@@ -637,3 +642,39 @@ the wakeup bench the switched DAC took 14% more CPU time than the plain capacito
      - slow
      - ``sfdr_ripple_vdda.sfdr_db >= 66``: 60.58
      - fail
+   * - 2026-12-25
+     - e8e96c6
+     - wakeup-timing
+     - typ
+     - ``wakeup``, six cases, five steady-state samples, 10.1 us records, 52 clk_seq pulses: 11.9 CPU minutes, wake_us 1.874
+     - no limit
+   * - 2026-12-25
+     - e8e96c6
+     - wakeup-timing
+     - slow
+     - ``wakeup``, six cases, five steady-state samples, 10.1 us records, 52 clk_seq pulses: 12.5 CPU minutes, wake_us 1.863
+     - no limit
+   * - 2026-12-25
+     - e8e96c6
+     - wakeup-timing
+     - fast
+     - ``wakeup``, six cases, five steady-state samples, 10.1 us records, 52 clk_seq pulses: 11.4 CPU minutes, wake_us 1.894
+     - no limit
+   * - 2026-12-25
+     - 70359d9
+     - wakeup-timing
+     - typ
+     - ``wakeup``, six cases, steady state from the samples after the flagged one, records cut after the last read, clk_seq pulses from each case's flagged fall: 6.6 CPU minutes, wake_us 1.874
+     - no limit
+   * - 2026-12-25
+     - 70359d9
+     - wakeup-timing
+     - slow
+     - ``wakeup``, six cases, steady state from the samples after the flagged one, records cut after the last read, clk_seq pulses from each case's flagged fall: 6.8 CPU minutes, wake_us 1.863
+     - no limit
+   * - 2026-12-25
+     - 70359d9
+     - wakeup-timing
+     - fast
+     - ``wakeup``, six cases, steady state from the samples after the flagged one, records cut after the last read, clk_seq pulses from each case's flagged fall: 6.3 CPU minutes, wake_us 1.894
+     - no limit
