@@ -1,4 +1,4 @@
-model_pedestal: held error at DC levels and on ramps of both slopes, gate loop, core, R2, hold cap, clock generator and buffer
+model_pedestal: held error at DC levels and on sines at two frequencies, gate loop, core, R2, hold cap, clock generator and buffer
 .include $ROOT/benches/trim.inc
 .include $ROOT/benches/gate_loop.inc
 
@@ -22,7 +22,7 @@ xw_dp_b dp_b 0 cparasitic c=10f
 xw_dpd dpd 0 cparasitic c=10f
 xw_clk_a clk_a 0 cparasitic c=15f
 
-* the bench writes the source, one level or ramp for each clk fall
+* the bench writes the source, one level or sine for each clk fall
 .include levels.inc
 rsrc src vin 50
 
@@ -33,7 +33,7 @@ set wr_singlescale
 set wr_vecnames
 save src vin vh vg
 * the bench sets the stop time
-tran 0.5n 30u 0 1n uic
+tran 0.5n 30u 0 2n uic
 wrdata model_pedestal.txt v(src) v(vh) v(vg)
 .endc
 .end

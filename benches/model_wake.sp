@@ -2,8 +2,7 @@ model_wake: enables stepped as the sequencer steps them, the gate line, hold nod
 .param t_bias = 0.5u vin_dc = 1.1
 .include $ROOT/benches/trim.inc
 
-* enables on vddd, each through its level shifter as in the macro: amp_en one clk_seq cycle after
-* bias_en, loop_en and clk_en four more, force_track for three
+* enables stepped as the sequencer steps them, each through its level shifter
 vddd vddd 0 {vddd}
 vbias_en bias_en 0 pwl(0 0 {t_bias} 0 {t_bias + 0.1n} {vddd})
 vamp_en amp_en 0 pwl(0 0 {t_bias + 62.5n} 0 {t_bias + 62.6n} {vddd})

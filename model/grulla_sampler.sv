@@ -14,17 +14,16 @@ module grulla_sampler (
   input  real        vss
 );
 
-  // fitted terms are powers of (vin - 0.6 V), the buffer's are powers of vh
-
-  // the defaults are design values, not fits: 200 ohm flat Ron at code 8, no pedestal or slope
-  // term, an ideal buffer settling to 0.5 LSB of a 1 V step in 400 ns, and wake-up time constants
-  // that settle the analog start in 0.3 us and the gate loop in 0.2 us
+  // powers of (vin - 0.6 V), the buffer's of vh and the settling tail's of the step; the defaults
+  // are design values, not fits
   real ron_0 = 200.0, ron_1 = 0.0, ron_2 = 0.0, ron_3 = 0.0, ron_4 = 0.0;
   real pedestal_0 = 0.0, pedestal_1 = 0.0, pedestal_2 = 0.0, pedestal_3 = 0.0, pedestal_4 = 0.0;
   real slope_0 = 0.0, slope_1 = 0.0, slope_2 = 0.0, slope_3 = 0.0, slope_4 = 0.0;
   real slope_square_0 = 0.0, slope_square_1 = 0.0;
   real feedthrough = 0.0;
+  real acceleration = 0.0;
   real buffer_0 = 0.0, buffer_1 = 0.0, buffer_2 = 0.0, buffer_3 = 0.0;
+  real settle_0 = 0.0, settle_1 = 0.0, settle_2 = 0.0, settle_3 = 0.0;
   real buffer_tau = 50e-9;
   real source_res = 50.0;
   real hold_cap = 2.0e-12;
@@ -40,7 +39,6 @@ module grulla_sampler (
   localparam real STEP_NS = 50.0;
   localparam real WAKE_STEP = 2e-9;
   localparam real PULL_DOWN_TAU = 5e-9;
-  localparam int PARAM_COUNT = 33;
 
   logic bias_en, amp_en, loop_en, force_track, clk_en;
   logic track;
@@ -61,112 +59,7 @@ module grulla_sampler (
   // kit a21o clock gate
   assign track = (clk & clk_en) | force_track;
 
-  // parameter file
-  typedef logic [8*24-1:0] name_t;
-
-  function name_t param_name(input integer index);
-    param_name = "";
-    case (index)
-      0: param_name = "ron_0";
-      1: param_name = "ron_1";
-      2: param_name = "ron_2";
-      3: param_name = "ron_3";
-      4: param_name = "ron_4";
-      5: param_name = "pedestal_0";
-      6: param_name = "pedestal_1";
-      7: param_name = "pedestal_2";
-      8: param_name = "pedestal_3";
-      9: param_name = "pedestal_4";
-      10: param_name = "slope_0";
-      11: param_name = "slope_1";
-      12: param_name = "slope_2";
-      13: param_name = "slope_3";
-      14: param_name = "slope_4";
-      15: param_name = "buffer_0";
-      16: param_name = "buffer_1";
-      17: param_name = "buffer_2";
-      18: param_name = "buffer_3";
-      19: param_name = "buffer_tau";
-      20: param_name = "source_res";
-      21: param_name = "hold_cap";
-      22: param_name = "node_cap";
-      23: param_name = "gate_0";
-      24: param_name = "gate_1";
-      25: param_name = "overdrive";
-      26: param_name = "overdrive_pedestal";
-      27: param_name = "bias_tau";
-      28: param_name = "amp_tau";
-      29: param_name = "loop_tau";
-      30: param_name = "slope_square_0";
-      31: param_name = "slope_square_1";
-      32: param_name = "feedthrough";
-    endcase
-  endfunction
-
-  task assign_param(input integer index, input real value);
-    case (index)
-      0: ron_0 = value;
-      1: ron_1 = value;
-      2: ron_2 = value;
-      3: ron_3 = value;
-      4: ron_4 = value;
-      5: pedestal_0 = value;
-      6: pedestal_1 = value;
-      7: pedestal_2 = value;
-      8: pedestal_3 = value;
-      9: pedestal_4 = value;
-      10: slope_0 = value;
-      11: slope_1 = value;
-      12: slope_2 = value;
-      13: slope_3 = value;
-      14: slope_4 = value;
-      15: buffer_0 = value;
-      16: buffer_1 = value;
-      17: buffer_2 = value;
-      18: buffer_3 = value;
-      19: buffer_tau = value;
-      20: source_res = value;
-      21: hold_cap = value;
-      22: node_cap = value;
-      23: gate_0 = value;
-      24: gate_1 = value;
-      25: overdrive = value;
-      26: overdrive_pedestal = value;
-      27: bias_tau = value;
-      28: amp_tau = value;
-      29: loop_tau = value;
-      30: slope_square_0 = value;
-      31: slope_square_1 = value;
-      32: feedthrough = value;
-    endcase
-  endtask
-
-  initial begin : read_params
-    name_t name;
-    logic [8*256-1:0] path, line;
-    integer file, count, k, index;
-    real value;
-    bit seen [0:PARAM_COUNT-1];
-
-    if ($value$plusargs("grulla_params=%s", path)) begin
-      for (k = 0; k < PARAM_COUNT; k++) seen[k] = 1'b0;
-      file = $fopen(path, "r");
-      if (file == 0) $fatal(1, "grulla_sampler: cannot open %0s", path);
-      while ($fgets(line, file)) begin
-        count = $sscanf(line, "%s %f", name, value);
-        if (count <= 0) continue;
-        if (count != 2) $fatal(1, "grulla_sampler: garbled line in %0s: %0s", path, line);
-        index = -1;
-        for (k = 0; k < PARAM_COUNT; k++) if (param_name(k) == name) index = k;
-        if (index < 0) $fatal(1, "grulla_sampler: unknown parameter %0s in %0s", name, path);
-        assign_param(index, value);
-        seen[index] = 1'b1;
-      end
-      $fclose(file);
-      for (k = 0; k < PARAM_COUNT; k++)
-        if (!seen[k]) $fatal(1, "grulla_sampler: %0s missing from %0s", param_name(k), path);
-    end
-  end
+  `include "model/grulla_sampler_params.svh"
 
   function real poly(input real x, input real c0, c1, c2, c3, c4);
     poly = c0 + x * (c1 + x * (c2 + x * (c3 + x * c4)));
@@ -311,7 +204,7 @@ module grulla_sampler (
     tracking = 1'b1;
   end
 
-  // hold edge: vh = vin - tau dvin/dt + p(vin) + k(vin) dvin/dt + q(vin) (dvin/dt)^2
+  // hold edge: vh = vin - tau dvin/dt + p(vin) + k(vin) dvin/dt + q(vin) (dvin/dt)^2 + r d2vin/dt2
   always @(negedge track) begin
     real x, fraction, slope;
     integrate_track();
@@ -325,19 +218,36 @@ module grulla_sampler (
               + poly(x, pedestal_0, pedestal_1, pedestal_2, pedestal_3, pedestal_4)
               + overdrive_pedestal * (1.0 - fraction)
               + poly(x, slope_0, slope_1, slope_2, slope_3, slope_4) * slope
-              + (slope_square_0 + slope_square_1 * x) * slope * slope;
+              + (slope_square_0 + slope_square_1 * x) * slope * slope
+              + acceleration * chord_rate;
   end
 
-  // buffer: vout = vh + e0 + e1 vh + e2 vh^2 + e3 vh^3, one pole, off with its bias
+  // settling tail at the read: d(step) from the previous held sample
+  real held_last = 0.0, tail = 0.0;
+
+  function real settle_tail(input real step);
+    settle_tail = settle_0 + step * (settle_1 + (step < 0.0 ? -step : step) * settle_2 + step * step * settle_3);
+  endfunction
+
+  // #0 lets the hold edge's own process set vh first
+  always @(negedge track) begin
+    #0;
+    tail = settle_tail(vh - held_last);
+    held_last = vh;
+  end
+
+  always @(posedge track) tail = 0.0;
+
+  // buffer: vout = vh + e0 + e1 vh + e2 vh^2 + e3 vh^3 + d(step), one pole, off with its bias
   real buffer_time = 0.0;
   initial vout = 0.0;
 
-  always @(vh or tick) begin
+  always @(vh or tail or tick) begin
     real dt, target;
     dt = ($realtime - buffer_time) * 1e-9;
     buffer_time = $realtime;
     update_wake();
-    target = amp_state * (vh + buffer_0 + vh * (buffer_1 + vh * (buffer_2 + vh * buffer_3)))
+    target = amp_state * (vh + buffer_0 + vh * (buffer_1 + vh * (buffer_2 + vh * buffer_3)) + tail)
              + (1.0 - amp_state) * vss;
     if (dt > 0.0) vout = settle(vout, target, buffer_tau, dt);
   end

@@ -1,5 +1,3 @@
-"""Fits of the real-number model's terms to the characterisation runs."""
-
 import math
 import os
 import sys
@@ -12,14 +10,13 @@ import run_files  # noqa: E402
 CENTER = 0.6
 SIGNIFICANCE = 3.0
 MARGIN = 4
-SLOPE_UNIT = 1e6
 
 PARAMETER_NAMES = (
     [f"ron_{k}" for k in range(5)] + [f"pedestal_{k}" for k in range(5)] + [f"slope_{k}" for k in range(5)]
     + [f"buffer_{k}" for k in range(4)]
     + ["buffer_tau", "source_res", "hold_cap", "node_cap", "gate_0", "gate_1", "overdrive",
        "overdrive_pedestal", "bias_tau", "amp_tau", "loop_tau", "slope_square_0", "slope_square_1",
-       "feedthrough"])
+       "feedthrough", "acceleration", "settle_0", "settle_1", "settle_2", "settle_3"])
 
 
 class FitError(Exception):
@@ -74,51 +71,88 @@ def fit_polynomial(x, y, degree, prefix):
     return {name: result.get(name, (0.0, 0.0))[0] for name in terms}
 
 
-def held_errors(times, source, hold, cases, falls, settled_read, hold_read):
-    """The held error at each fall, taken settled_read after it with the hold's feedthrough of the
-    input removed, and the feedthrough measured from the input's move later in the hold."""
-    def at(signal, instant):
-        if instant < times[0] or instant > times[-1]:
-            raise FitError(f"the record ends at {times[-1]:.4g} s, a read is at {instant:.4g} s")
-        return float(np.interp(instant, times, signal))
+def read_at(times, signal, instants):
+    instants = np.asarray(instants, dtype=float)
+    if instants.min() < times[0] or instants.max() > times[-1]:
+        raise FitError(f"the record spans {times[0]:.4g} to {times[-1]:.4g} s, a read is at "
+                       f"{instants.min() if instants.min() < times[0] else instants.max():.4g} s")
+    return np.interp(instants, times, signal)
 
-    moves, drifts = [], []
-    for fall in falls:
-        early, late = fall + settled_read, fall + hold_read
-        moves.append(at(source, late) - at(source, early))
-        drifts.append(at(hold, late) - at(hold, early))
-    moves, drifts = np.array(moves), np.array(drifts)
+
+def held_errors(times, source, hold, cases, settled_read, hold_read):
+    """Held error settled_read after each case's fall, less the hold's feedthrough of the input,
+    which the input's move up to hold_read gives."""
+    falls = np.array([case[0] for case in cases])
+    levels = np.array([case[1] for case in cases])
+    early, late = falls + settled_read, falls + hold_read
+    moves = read_at(times, source, late) - read_at(times, source, early)
+    drifts = read_at(times, hold, late) - read_at(times, hold, early)
     moving = np.abs(moves) > 0.05
     if np.count_nonzero(moving) < 3:
         raise FitError("the input moves in fewer than three holds")
     feedthrough = float(np.sum(drifts[moving] * moves[moving]) / np.sum(moves[moving] ** 2))
-    errors = []
-    for (level, _), fall in zip(cases, falls):
-        early = fall + settled_read
-        errors.append(at(hold, early) - level - feedthrough * (at(source, early) - level))
-    return np.array(errors), feedthrough
+    errors = read_at(times, hold, early) - levels - feedthrough * (read_at(times, source, early) - levels)
+    return errors, feedthrough
 
 
-def fit_hold_edge(levels, slopes, errors):
-    """Held error = p(x) + k(x) s + q(x) s^2 with x = level - CENTER; the slope in V/s."""
+def chebyshev(z, count):
+    """Power-series coefficients of T_0 to T_count-1 and U_0 to U_count-1, and their values at z."""
+    first = [np.array([1.0]), np.array([0.0, 1.0])]
+    second = [np.array([1.0]), np.array([0.0, 2.0])]
+    for family in (first, second):
+        while len(family) < count:
+            family.append(np.append(0.0, 2.0 * family[-1]) - np.append(family[-2], [0.0, 0.0]))
+    return first, second, [np.polyval(c[::-1], z) for c in first], [np.polyval(c[::-1], z) for c in second]
+
+
+def fit_hold_edge(levels, slopes, accelerations, errors, frequency, amplitude):
+    """Held error = p(x) + k(x) s + q(x) s^2 + r a with x = level - CENTER. The terms are fitted as
+    Chebyshev polynomials of x / amplitude, each a single harmonic on the sine of this frequency and
+    amplitude, and as a q term that vanishes on that sine, then returned as powers of x."""
     x = np.asarray(levels, dtype=float) - CENTER
-    s = np.asarray(slopes, dtype=float) / SLOPE_UNIT
-    terms = {f"pedestal_{k}": x ** k for k in range(5)}
-    terms.update({f"slope_{k}": s * x ** k for k in range(3)})
-    terms.update({f"slope_square_{k}": s ** 2 * x ** k for k in range(2)})
-    result = fit_terms(terms, errors, kept=("pedestal_0",))
-    coefficients = {name: result.get(name, (0.0, 0.0))[0] for name in terms}
-    for name in terms:
-        if name.startswith("slope_square"):
-            coefficients[name] /= SLOPE_UNIT ** 2
-        elif name.startswith("slope"):
-            coefficients[name] /= SLOPE_UNIT
+    omega = 2 * math.pi * frequency
+    z = x / amplitude
+    c = np.asarray(slopes, dtype=float) / (amplitude * omega)
+    g = np.asarray(accelerations, dtype=float) / (amplitude * omega ** 2)
+    first, second, t_values, u_values = chebyshev(z, 5)
+    square = c ** 2 - 1.0 + z ** 2
+    terms = {f"level_{n}": t_values[n] for n in range(5)}
+    terms.update({f"slope_{n}": c * u_values[n - 1] for n in range(1, 6)})
+    terms.update({f"square_{n}": square * z ** n for n in range(2)})
+    terms["acceleration_0"] = g
+    result = fit_terms(terms, errors, kept=("level_0",))
+    value = {name: result.get(name, (0.0, 0.0))[0] for name in terms}
+
+    pedestal = np.zeros(5)
+    slope = np.zeros(5)
+    for n in range(5):
+        pedestal[:n + 1] += value[f"level_{n}"] * first[n]
+        slope[:n + 1] += value[f"slope_{n + 1}"] * second[n]
+    for n in range(2):
+        pedestal[n] -= value[f"square_{n}"]
+        pedestal[n + 2] += value[f"square_{n}"]
+    scale = amplitude ** np.arange(5)
+    coefficients = {f"pedestal_{k}": pedestal[k] / scale[k] for k in range(5)}
+    coefficients.update({f"slope_{k}": slope[k] / (amplitude * omega * scale[k]) for k in range(5)})
+    coefficients.update({f"slope_square_{k}": value[f"square_{k}"] / ((amplitude * omega) ** 2 * scale[k])
+                         for k in range(2)})
+    coefficients["acceleration"] = value["acceleration_0"] / (amplitude * omega ** 2)
     return coefficients
 
 
 def tau_coefficients(ron, source_res, capacitance):
     """Powers of x in tau(x) = (Ron(x) + Rs) C, so the model's lag term can be added back to k."""
     return [capacitance * (ron[f"ron_{k}"] + (source_res if k == 0 else 0.0)) for k in range(5)]
+
+
+def fit_settle(steps, residuals):
+    """Buffer's residual at the read against the step from the previous sample:
+    d = d0 + d1 step + d2 step |step| + d3 step^3."""
+    steps = np.asarray(steps, dtype=float)
+    terms = {"settle_0": np.ones_like(steps), "settle_1": steps, "settle_2": steps * np.abs(steps),
+             "settle_3": steps ** 3}
+    result = fit_terms(terms, residuals, kept=("settle_0",))
+    return {name: result.get(name, (0.0, 0.0))[0] for name in terms}
 
 
 def write_params(path, params):

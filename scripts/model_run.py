@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Characterises the blocks at the corner, fits the real-number model and runs it beside the transistors."""
 
 import math
 import os
@@ -18,23 +17,29 @@ import sfdr_fft  # noqa: E402
 import wakeup_settle  # noqa: E402
 
 CLK_DELAY = 20e-9
-HOLD_READ = 0.49e-6
-FIRST_CASE = 2
+CENTER = 0.6
+AMPLITUDE = 0.5
 
-# the held error is read 90 ns into the hold, before the input moves on to the next case at 100 ns
+# reads after each clk fall: the held error before the pedestal deck's input moves on at 100 ns,
+# the hold's feedthrough, and the converter's sampling instant
 SETTLED_READ = 90e-9
+HOLD_READ = 0.49e-6
+SAMPLE_READ = 0.488e-6
 
-# ramps at the sine's peak slope start 130 ns before the fall, about eight time constants of the
-# gate loop, so the line's lag behind the input has settled when the sample is taken
-RAMP_SLOPE = 1.52e6
-RAMP_LEAD = 130e-9
-RAMP_TAIL = 20e-9
-DC_LEVELS = [0.1, 0.3, 0.5, 0.7, 0.9, 1.1]
-RAMP_LEVELS = [0.3, 0.5, 0.7, 0.9]
-
-# the sfdr bench's record, and its post's arguments
+# the sfdr bench's record
 RECORD = {"first": 5.008e-6, "period": 1e-6, "count": 64, "cycles": 31}
 RECORD_FREQUENCY = 484.375e3
+
+# pedestal deck: DC levels, then sines at the record's frequency and at a lower one, at phases
+# spread over the period
+FIRST_CASE = 2
+DC_LEVELS = [0.1, 0.3, 0.5, 0.7, 0.9, 1.1]
+SINES = [(RECORD_FREQUENCY, 12), (234.375e3, 8)]
+
+# settle deck: the record's own samples, read after the buffer's start-up
+SETTLE_FIRST = 2
+SETTLE_COUNT = 24
+TRACK_STEP = 10e-9
 
 # long records: 4096 coherent samples at 1 MS/s, odd bin counts near 10, 250 and 490 kHz
 LONG_COUNT = 4096
@@ -52,48 +57,94 @@ class BenchError(Exception):
 
 
 def fall_time(index):
-    """The clk fall of the sine clock of clk_sine.inc, at clk_delay + 0.5 us and every 1 us after."""
     return CLK_DELAY + 0.5e-6 + index * 1e-6
 
 
-def level_cases():
-    """(level, slope) for each clk fall from FIRST_CASE on: DC levels, then ramps up and down."""
-    cases = [(level, 0.0) for level in DC_LEVELS]
-    cases += [(level, sign * RAMP_SLOPE) for level in RAMP_LEVELS for sign in (1, -1)]
-    return cases
+def rise_time(index):
+    return CLK_DELAY + index * 1e-6
 
 
-def source_pwl(cases):
-    """PWL points of the source: each case's starting level is reached 100 ns into the hold before
-    it, so the input moves while the previous sample is held, and a ramp crosses its level at the fall."""
-    points = [(0.0, 0.6)]
+def pedestal_source():
+    """Held cases (fall, level, slope, acceleration) and the PWL points of the source's controls: the level, and
+    the amplitude and phase of a sine at each frequency of SINES. Each case's input is set 100 ns
+    into the hold before it, as a DC level or as a sine that reaches its phase at the fall."""
+    frequencies = [frequency for frequency, _ in SINES]
+    plan = [(level, None, 0.0) for level in DC_LEVELS]
+    for group, (frequency, count) in enumerate(SINES):
+        plan += [(CENTER, group, 2 * math.pi * (number + 0.5) / count) for number in range(count)]
 
-    def add(instant, value):
-        if instant <= points[-1][0]:
-            raise BenchError("source points out of order")
-        points.append((instant, value))
+    cases = []
+    levels = [(0.0, CENTER)]
+    amplitudes = [[(0.0, 0.0)] for _ in frequencies]
+    phases = [[(0.0, 0.0)] for _ in frequencies]
 
-    for number, (level, slope) in enumerate(cases):
+    def step(points, start, value):
+        points += [(start, points[-1][1]), (start + 10e-9, value)]
+
+    for number, (level, group, angle) in enumerate(plan):
         fall = fall_time(FIRST_CASE + number)
-        previous = fall - 1e-6
-        start = level - slope * RAMP_LEAD
-        add(previous + 100e-9, points[-1][1])
-        add(previous + 110e-9, start)
-        if slope != 0.0:
-            add(fall - RAMP_LEAD, start)
-            add(fall + RAMP_TAIL, level + slope * RAMP_TAIL)
+        start = fall - 0.9e-6
+        step(levels, start, level)
+        for other, frequency in enumerate(frequencies):
+            if other != group:
+                step(amplitudes[other], start, 0.0)
+                step(phases[other], start, phases[other][-1][1])
+                continue
+            omega = 2 * math.pi * frequency
+            phase = angle - omega * fall
+            phase += 2 * math.pi * round((phases[other][-1][1] - phase) / (2 * math.pi))
+            step(amplitudes[other], start, AMPLITUDE)
+            step(phases[other], start, phase)
+        if group is None:
+            cases.append((fall, level, 0.0, 0.0))
         else:
-            add(fall + RAMP_TAIL, level)
-    add(fall_time(FIRST_CASE + len(cases)) - 1e-6 + HOLD_READ + 20e-9, points[-1][1])
-    return points
+            omega = 2 * math.pi * frequencies[group]
+            cases.append((fall, CENTER + AMPLITUDE * math.sin(angle), AMPLITUDE * omega * math.cos(angle),
+                          -AMPLITUDE * omega ** 2 * math.sin(angle)))
+    return cases, levels, amplitudes, phases, cases[-1][0] + HOLD_READ + 20e-9
 
 
-def levels_include(cases):
-    points = source_pwl(cases)
+def pwl(name, node, points):
+    return [f"{name} {node} 0 pwl("] + [f"+ {instant:.6e} {value:.9f}" for instant, value in points] + ["+ )"]
+
+
+def levels_include():
+    cases, levels, amplitudes, phases, stop = pedestal_source()
+    lines = ["* written by model_run.py"] + pwl("vlevel", "level", levels)
+    sines = []
+    for group, (frequency, _) in enumerate(SINES):
+        lines += pwl(f"vamplitude{group}", f"amplitude{group}", amplitudes[group])
+        lines += pwl(f"vphase{group}", f"phase{group}", phases[group])
+        sines.append(f"v(amplitude{group}) * sin({2 * math.pi * frequency:.9e} * time + v(phase{group}))")
+    lines.append("bsrc src 0 v = v(level) + " + " + ".join(sines))
+    return cases, "\n".join(lines) + "\n", stop
+
+
+def record_level(instant):
+    return CENTER + AMPLITUDE * math.sin(2 * math.pi * RECORD_FREQUENCY * instant)
+
+
+def settle_source():
+    """vh's PWL for the settle deck: the record's sine in track, its value at the fall in hold."""
+    points = [(0.0, record_level(0.0))]
+    for index in range(SETTLE_FIRST + SETTLE_COUNT):
+        rise, fall = rise_time(index), fall_time(index)
+        if index > 0:
+            points.append((rise + 1e-9, record_level(rise + 1e-9)))
+        instant = rise + TRACK_STEP
+        while instant < fall - 1e-12:
+            points.append((instant, record_level(instant)))
+            instant += TRACK_STEP
+        points += [(fall, record_level(fall)), (rise_time(index + 1), record_level(fall))]
+    return points, fall_time(SETTLE_FIRST + SETTLE_COUNT - 1) + HOLD_READ + 20e-9
+
+
+def steps_include():
+    points, stop = settle_source()
     lines = ["* written by model_run.py", "vsrc src 0 pwl("]
     lines += [f"+ {instant:.6e} {value:.6f}" for instant, value in points]
     lines.append("+ )")
-    return "\n".join(lines) + "\n", points[-1][0]
+    return "\n".join(lines) + "\n", stop
 
 
 def fill_deck(template, root):
@@ -124,7 +175,7 @@ def ngspice_count():
 
 
 class Simulator:
-    """Starts ngspice runs, at most one for each core machine-wide once one of its own runs."""
+    """ngspice runs in the run folder; once one of its own runs, a new one waits for a free core."""
 
     def __init__(self, folder):
         self.folder = folder
@@ -156,6 +207,12 @@ def wait(process, name):
         raise BenchError(f"ngspice failed on {name}, see {name}.log")
 
 
+def clear(folder, names):
+    for name in names:
+        if os.path.exists(os.path.join(folder, name)):
+            os.remove(os.path.join(folder, name))
+
+
 def read_ron(folder):
     _, columns = model_fit.read_table(os.path.join(folder, "model_ron.txt"), ["level", "ron", "gate"])
     if len(columns["level"]) < 20 or np.ptp(columns["level"]) < 0.9:
@@ -175,14 +232,24 @@ def read_buffer(folder):
 
 def read_hold_edge(folder, cases):
     times, columns = model_fit.read_table(os.path.join(folder, "model_pedestal.txt"), ["v(src)", "v(vh)", "v(vg)"])
-    falls = [fall_time(FIRST_CASE + number) for number in range(len(cases))]
-    errors, feedthrough = model_fit.held_errors(times, columns["v(src)"], columns["v(vh)"], cases, falls,
+    errors, feedthrough = model_fit.held_errors(times, columns["v(src)"], columns["v(vh)"], cases,
                                                 SETTLED_READ, HOLD_READ)
-    for (level, slope), error in zip(cases, errors):
-        print(f"model: held error at {level:.2f} V, {slope / 1e6:+.2f} V/us: {1e6 * error:.1f} uV")
-    params = model_fit.fit_hold_edge([level for level, _ in cases], [slope for _, slope in cases], errors)
+    for (_, level, slope, _), error in zip(cases, errors):
+        print(f"model: held error at {level:.3f} V, {slope / 1e6:+.3f} V/us: {1e6 * error:.1f} uV")
+    params = model_fit.fit_hold_edge(*zip(*[case[1:] for case in cases]), errors, RECORD_FREQUENCY, AMPLITUDE)
     params["feedthrough"] = feedthrough
     return params
+
+
+def read_settle(folder, buffer):
+    times, columns = model_fit.read_table(os.path.join(folder, "model_settle.txt"), ["v(vh)", "v(vout)"])
+    reads = [fall_time(index) + SAMPLE_READ for index in range(SETTLE_FIRST - 1, SETTLE_FIRST + SETTLE_COUNT)]
+    held, output = model_fit.read_at(times, columns["v(vh)"], reads), model_fit.read_at(times, columns["v(vout)"], reads)
+    residual = output - held - np.polyval([buffer[f"buffer_{k}"] for k in (3, 2, 1, 0)], held)
+    steps = np.diff(held)
+    print(f"model: buffer's residual at the read, {1e6 * np.ptp(residual[1:]):.1f} uV peak to peak "
+          f"over steps of {np.min(steps):+.3f} to {np.max(steps):+.3f} V")
+    return model_fit.fit_settle(steps, residual[1:])
 
 
 # cap_cmim at the kit's passive corners
@@ -207,11 +274,13 @@ def fit_params(folder, cases):
         raise BenchError(f"unknown capacitor corner {os.environ.get('SIGNOFF_CAP')}") from None
     params.update(read_ron(folder))
     params.update(read_buffer(folder))
+    params.update(read_settle(folder, params))
     params.update(read_hold_edge(folder, cases))
     times, columns = model_fit.read_table(os.path.join(folder, "model_wake.txt"), ["v(vg)", "v(vh)", "v(vout)"])
     params.update(model_fit.wake_constants(times, columns["v(vg)"], columns["v(vout)"], WAKE_LOOP, WAKE_END))
     print(f"model: loop_tau {1e9 * params['loop_tau']:.1f} ns, buffer_tau {1e9 * params['buffer_tau']:.1f} ns")
-    # the ramps measure k - tau; the model subtracts its own tau, so it is added back to k
+
+    # the held samples give k - tau, and the model takes its own tau off again
     tau = model_fit.tau_coefficients(params, params["source_res"], params["hold_cap"] + params["node_cap"])
     for k in range(5):
         params[f"slope_{k}"] = params.get(f"slope_{k}", 0.0) + tau[k]
@@ -222,10 +291,38 @@ def build_model(root, folder):
     binary = os.path.join(folder, "grulla_sampler_tb.vvp")
     sources = [os.path.join(root, name) for name in ("rtl/grulla_seq.sv", "model/grulla_sampler.sv", "model/grulla_sampler_tb.sv")]
     with open(os.path.join(folder, "model_build.log"), "w") as log:
-        status = subprocess.run(["iverilog", "-g2012", "-o", binary, *sources], stdout=log, stderr=subprocess.STDOUT).returncode
+        status = subprocess.run(["iverilog", "-g2012", "-I", root, "-o", binary, *sources], cwd=root,
+                                stdout=log, stderr=subprocess.STDOUT).returncode
     if status != 0:
         raise BenchError("iverilog failed, see model_build.log")
     return binary
+
+
+CHARACTERISATION = ["model_pedestal", "model_settle", "model_wake", "model_ron", "model_buffer"]
+
+
+def characterise(root, folder, simulator):
+    """Runs the characterisation decks one at a time, fits the model and builds it: (binary, parameters)."""
+    clear(folder, [f"{name}.txt" for name in CHARACTERISATION] + ["model_params.txt", "levels.inc", "steps.inc"])
+    cases, include, pedestal_stop = levels_include()
+    with open(os.path.join(folder, "levels.inc"), "w") as handle:
+        handle.write(include)
+    include, settle_stop = steps_include()
+    with open(os.path.join(folder, "steps.inc"), "w") as handle:
+        handle.write(include)
+    stops = {"model_pedestal": pedestal_stop, "model_settle": settle_stop}
+
+    for name in CHARACTERISATION:
+        with open(os.path.join(root, "benches", f"{name}.sp")) as handle:
+            deck = fill_deck(handle.read(), root)
+        if name in stops:
+            deck = set_stop(deck, stops[name])
+        wait(simulator.start(name, deck), name)
+
+    params = fit_params(folder, cases)
+    params_path = os.path.join(folder, "model_params.txt")
+    model_fit.write_params(params_path, params)
+    return build_model(root, folder), params_path
 
 
 def run_model(binary, folder, name, params_path, level, amplitude, frequency, count, first=4):
@@ -244,8 +341,13 @@ def run_model(binary, folder, name, params_path, level, amplitude, frequency, co
     return values
 
 
+def model_record(binary, folder, params_path):
+    """The model on the sfdr bench's 64 samples, read at the same instants."""
+    return run_model(binary, folder, "record", params_path, CENTER, AMPLITUDE, RECORD_FREQUENCY, RECORD["count"],
+                     first=round((RECORD["first"] - SAMPLE_READ - fall_time(0)) / RECORD["period"]))
+
+
 def sweep_points():
-    """(cycles, amplitude) of every point of the datasheet's two sweeps."""
     return [(cycles, 0.5) for cycles in SWEEP_BINS] + [(SWEEP_BIN, amplitude) for amplitude in SWEEP_SWINGS]
 
 
@@ -264,8 +366,8 @@ WAKE_STOP = 10e-6
 
 
 def model_wake(binary, folder, params_path):
-    """The model's wake-up time at the worst release phase, for DC inputs at both ends of the range
-    and a sine crossing its mid-level upwards at the flagged fall."""
+    """The model's wake-up time at the worst release phase: DC at both ends of the range, and a sine
+    crossing its mid-level upwards at the flagged fall."""
     wakes = []
     for number, release in enumerate(WAKE_RELEASES):
         flagged = None
@@ -290,102 +392,61 @@ def model_wake(binary, folder, params_path):
 
 
 def worst(figures, largest=False):
-    """The lowest of (name, value) pairs, or the highest with largest."""
     if not figures:
         raise BenchError("nothing to pick the worst of")
     values = [value for _, value in figures]
     return max(values) if largest else min(values)
 
 
-def transistor_deck(root):
-    with open(os.path.join(root, "benches", "sfdr.sp")) as handle:
-        return fill_deck(handle.read(), root)
+def print_figures(figures, may_be_zero=()):
+    for name, value in figures:
+        if not math.isfinite(value) or value < 0 or (value == 0 and name not in may_be_zero):
+            raise BenchError(f"{name} is {value}")
+        print(f"{name} = {value:.3f}" if name == "wake_us" else f"{name} = {value:.2f}")
 
 
-def main():
-    root = os.getcwd()
-    folder = os.environ["SIGNOFF_DIR"]
-    corner = os.environ["SIGNOFF_CORNER"]
-    simulator = Simulator(folder)
-    try:
-        return measure(root, folder, corner, simulator)
-    finally:
-        simulator.stop()
+def measure(root, folder, simulator):
+    binary, params_path = characterise(root, folder, simulator)
 
-
-OUTPUTS = ["vout.txt", "vh.txt", "transient.txt", "model_params.txt", "model_pedestal.txt", "model_wake.txt",
-           "model_ron.txt", "model_buffer.txt"]
-
-
-def measure(root, folder, corner, simulator):
-    # a run folder used before must not lend its results to this run
-    for name in OUTPUTS:
-        if os.path.exists(os.path.join(folder, name)):
-            os.remove(os.path.join(folder, name))
-
-    # the transistors' record runs beside everything else
-    transistors = simulator.start("transistors", transistor_deck(root)) if corner == "typ" else None
-
-    cases = level_cases()
-    include, stop = levels_include(cases)
-    with open(os.path.join(folder, "levels.inc"), "w") as handle:
-        handle.write(include)
-    # one characterisation run at a time beside the transistors
-    for name in ("model_pedestal", "model_wake", "model_ron", "model_buffer"):
-        with open(os.path.join(root, "benches", f"{name}.sp")) as handle:
-            deck = fill_deck(handle.read(), root)
-        if name == "model_pedestal":
-            deck = set_stop(deck, stop)
-        wait(simulator.start(name, deck), name)
-
-    params = fit_params(folder, cases)
-    params_path = os.path.join(folder, "model_params.txt")
-    model_fit.write_params(params_path, params)
-
-    binary = build_model(root, folder)
-    samples = run_model(binary, folder, "record", params_path, 0.6, 0.5, RECORD_FREQUENCY, RECORD["count"])
-    sfdr, hd2, hd3 = sfdr_fft.spectrum(samples, RECORD["cycles"])
-    figures = [("sfdr_db", sfdr), ("hd2_db", hd2), ("hd3_db", hd3)]
-
+    figures = []
     long_figures = []
     for band, cycles in LONG_BINS.items():
         for swing, amplitude in LONG_SWINGS.items():
             name = f"long_{band}_{swing}"
-            values = run_model(binary, folder, name, params_path, 0.6, amplitude, cycles * 1e6 / LONG_COUNT, LONG_COUNT)
+            values = run_model(binary, folder, name, params_path, CENTER, amplitude, cycles * 1e6 / LONG_COUNT, LONG_COUNT)
             sfdr_long, hd2_long, hd3_long = sfdr_fft.spectrum(values, cycles)
             long_figures.append((f"sfdr_{name}_db", sfdr_long))
             print(f"model: {name}: hd2 {hd2_long:.2f} dB, hd3 {hd3_long:.2f} dB")
     figures += long_figures
     figures.append(("sfdr_long_db", worst(long_figures)))
 
-    # the sweep points that no long record holds, kept for the datasheet's curves
+    # sweep points that no long record holds, for the datasheet's curves
     for cycles, amplitude in sweep_points():
         name = record_name(cycles, amplitude)
         if name.startswith("sweep_"):
-            values = run_model(binary, folder, name, params_path, 0.6, amplitude, cycles * 1e6 / LONG_COUNT, LONG_COUNT)
+            values = run_model(binary, folder, name, params_path, CENTER, amplitude, cycles * 1e6 / LONG_COUNT, LONG_COUNT)
             print(f"model: {name}: sfdr {sfdr_fft.spectrum(values, cycles)[0]:.2f} dB")
 
     figures.append(("wake_us", 1e6 * model_wake(binary, folder, params_path)))
-
-    if transistors is not None:
-        wait(transistors, "transistors")
-        times, values = sfdr_fft.read_record(os.path.join(folder, "vout.txt"))
-        measured = sfdr_fft.spectrum(sfdr_fft.sample(times, values, RECORD["first"], RECORD["period"], RECORD["count"]),
-                                     RECORD["cycles"])
-        figures += [("transistor_sfdr_db", measured[0]), ("transistor_hd2_db", measured[1]),
-                    ("transistor_hd3_db", measured[2]), ("sfdr_error_db", abs(sfdr - measured[0]))]
-
-    print("model: every figure below but the transistor_ ones is the real-number model's")
-    for name, value in figures:
-        if not math.isfinite(value) or value < 0 or (value == 0 and name != "sfdr_error_db"):
-            raise BenchError(f"{name} is {value}")
-        print(f"{name} = {value:.3f}" if name == "wake_us" else f"{name} = {value:.2f}")
+    print("model: every figure below is the real-number model's")
+    print_figures(figures)
     return 0
 
+
+def main(measure_with=measure):
+    root = os.getcwd()
+    simulator = Simulator(os.environ["SIGNOFF_DIR"])
+    try:
+        return measure_with(root, os.environ["SIGNOFF_DIR"], simulator)
+    finally:
+        simulator.stop()
+
+
+ERRORS = (BenchError, model_fit.FitError, sfdr_fft.RecordError, KeyError)
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, model_fit.FitError, sfdr_fft.RecordError, KeyError) as error:
+    except ERRORS as error:
         print(f"model_run: {error}", file=sys.stderr)
         sys.exit(1)

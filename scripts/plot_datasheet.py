@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Draws the datasheet's curves from the run folders of one signoff run of signoff/grulla.toml."""
 
 import argparse
 import os
@@ -153,7 +152,7 @@ COMMIT = re.compile(r"[0-9a-f]{7,40}(-dirty)?")
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="the datasheet's curves from one signoff run of signoff/grulla.toml")
     parser.add_argument("run", help="the run's folder, for example build/signoff/grulla")
     parser.add_argument("out", help="folder for the pictures")
     parser.add_argument("--commit", required=True, help="the commit that the run was made on, stamped on each picture")

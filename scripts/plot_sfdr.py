@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Plots two sample periods of the sfdr bench's transient: input, gate line, hold node and output."""
 
 import os
 import sys

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""SFDR, HD2 and HD3 of the held samples of a transient record."""
 
 import argparse
 import math
@@ -80,7 +79,7 @@ def spectrum(samples, cycles):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="SFDR, HD2 and HD3 of the held samples of a transient record")
     parser.add_argument("records", nargs="+", metavar="record",
                         help="two columns, time and value, as ngspice wrdata writes them; "
                              "NAME=PATH prints that record's figures as sfdr_NAME_db and so on")
