@@ -1,8 +1,5 @@
-* the converter's sampling load on vout: a 2 pF cap_cmim DAC behind a transmission gate of sg13_hv
-* devices (about 200 ohm), closed from 20 ns after the hold edge until 10 ns before the end of hold,
-* which is the converter's sampling instant; in track the plate is reset, to vss after one sample
-* and to 1.2 V after the next, so both kicks are in every record
-* the deck sets clk_delay, the instant of clk's first rise, and clk's period is 1 us
+* converter's switched DAC on vout
+* the plate is sampled 10 ns before the end of hold and reset in track, to vss and to 1.2 V by turns
 .param t_dac_on = {clk_delay + 0.52u}
 .param t_dac_off = {clk_delay + 0.99u}
 .param t_reset = {clk_delay + 1u}
