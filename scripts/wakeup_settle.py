@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from run_files import run_files
+from run_files import TableError, read_wrdata, run_files
 from settling import BAND, LSB, crossings, last_outside
 
 COLUMNS = ["time", "v(clk)", "v(ready)", "v(vin)", "v(vout)"]
@@ -21,21 +21,10 @@ class WakeError(Exception):
 
 def read_case(path):
     try:
-        with open(path) as table:
-            lines = [line.split() for line in table if line.strip()]
-    except OSError as error:
-        raise WakeError(f"cannot read {path}: {error}") from None
-    if len(lines) < 3 or [name.lower() for name in lines[0]] != COLUMNS:
-        raise WakeError(f"{path}: expected columns {COLUMNS}")
-    try:
-        data = np.array([[float(field) for field in line] for line in lines[1:]])
-    except ValueError:
-        raise WakeError(f"{path}: a value is not a number") from None
-    if data.shape[1] != len(COLUMNS) or not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
-        raise WakeError(f"{path}: garbled rows")
-    # keep the later of a breakpoint that ngspice wrote twice
-    data = data[np.append(np.diff(data[:, 0]) > 0, True)]
-    return {name: data[:, k] for k, name in enumerate(COLUMNS)}
+        time, data = read_wrdata(path, COLUMNS[1:])
+    except TableError as error:
+        raise WakeError(str(error)) from None
+    return {"time": time, **{name: data[:, k] for k, name in enumerate(COLUMNS[1:])}}
 
 
 def steady_terms(moving):
