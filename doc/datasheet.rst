@@ -113,20 +113,21 @@ Characteristics
 ---------------
 
 Every row of the specification and the project's own rows are listed at each corner they are judged
-at, from the CI run of ``.ci/run`` on a clean clone of commit 36be05d (2026-12-25), in which every
+at, from the CI run of ``.ci/run`` on a clean clone of commit 0fc9e66 (2026-12-25), in which every
 configuration ended with SIGNOFF PASS. The op-amp, the core (replica, switch and dummy) and R2 are
 simulated from their extracted layouts, capacitance only, with the parallel fingers of a device
 merged. The merge keeps every instance parameter of the fingers, pre_layout=0 among them, so the
 kit's model adds no overlap estimate of its own, and gives each labelled net the source and drain
 diffusion drawn in the GDS. The bias cell, hold capacitor, buffer, clock generator and level
 shifters are schematics with estimated wire loads. Figures marked model come from the real-number
-model, whose parameters the model bench fits from block simulations at the same corner. The logic
+model, whose parameters the sfdr and model benches fit from block simulations at the same corner
+(Model in the README). The logic
 rows come from the sequencer's RTL in Icarus, and the flow rows from the kit's stock OpenROAD flow
 on the same RTL.
 
-.. rows begin (written by scripts/datasheet_table.py from the signoff run on commit 36be05d)
+.. rows begin (written by scripts/datasheet_table.py from the signoff run on commit 0fc9e66)
 
-The figures come from the signoff run on commit 36be05d, simulated on transistors with the core, op-amp and R2 extracted unless the row names another source. Each corner gives the worst of its mismatch samples, and Min and Max are the lowest and highest of the corner columns.
+The figures come from the signoff run on commit 0fc9e66, simulated on transistors with the core, op-amp and R2 extracted unless the row names another source. Each corner gives the worst of its mismatch samples, and Min and Max are the lowest and highest of the corner columns.
 
 .. list-table::
    :header-rows: 1
@@ -235,11 +236,11 @@ The figures come from the signoff run on commit 36be05d, simulated on transistor
      - 
      - 
      - uA
-   * - model SFDR against the transistors, same record (model_agreement, model)
+   * - model SFDR against the transistors, same record (model_agreement)
      - at most 3
-     - 1.32
-     - 1.32
-     - 1.32
+     - 0.13
+     - 0.13
+     - 0.13
      - 
      - 
      - dB
@@ -283,6 +284,22 @@ The figures come from the signoff run on commit 36be05d, simulated on transistor
      - 
      - 
      - ns
+   * - model SFDR against the transistors on the sfdr bench's 64 samples, the difference's magnitude (model_error)
+     - at most 1
+     - 0.07
+     - 0.13
+     - 0.2
+     - 0.07
+     - 0.2
+     - dB
+   * - HD2 equivalent of the held pedestal's bow over 0.1 to 1.1 V, for 1.0 Vpp (pedestal_hd2)
+     - at least 72
+     - 83.85
+     - 90.96
+     - 96.45
+     - 96.45
+     - 83.85
+     - dB
    * - buffer slew rate into 2 pF, 20 to 80% of a 1 V input step, the worse of rising and falling (buffer_slew)
      - at least 10
      - 10.79
@@ -299,13 +316,13 @@ The figures come from the signoff run on commit 36be05d, simulated on transistor
      - 100.9
      - 143.8
      - uV
-   * - buffer alone into the switched 2 pF DAC, vout at 0.1 and 1.1 V, plate reset to vss and to 1.2 V: switch closing to vout within 0.5 LSB of its value before the switch opens, the worst (kick_ns)
+   * - buffer alone into the switched 2 pF DAC, vout at 0.1 and 1.1 V, plate reset to vss and to 1.2 V: switch closing to vout within 0.5 LSB of its settled value from a 4 us hold at the same level, the worst (kick_ns)
      - at most 250
      - 135.6
      - 135.6
      - 142.4
      - 142.4
-     - 136.6
+     - 136.5
      - ns
    * - hold edge's shift per mV of vddd, worse of 0.1 and 1.1 V input (edge_ps_per_mv)
      - at most 3
@@ -315,37 +332,29 @@ The figures come from the signoff run on commit 36be05d, simulated on transistor
      - 0.5549
      - 0.06185
      - ps/mV
-   * - HD2 equivalent of the held pedestal's bow over 0.1 to 1.1 V, for 1.0 Vpp (pedestal_hd2)
-     - at least 72
-     - 83.85
-     - 90.96
-     - 96.45
-     - 96.45
-     - 83.85
-     - dB
    * - model SFDR, worst of 4096-sample records at 10, 250 and 490 kHz and 0.2, 0.5 and 1.0 Vpp, typical corner (sfdr_long_typ, model)
      - at least 66
-     - 80.37
-     - 80.37
-     - 80.37
+     - 81.56
+     - 81.56
+     - 81.56
      - 
      - 
      - dB
    * - model SFDR, worst of the long records, slow corner (sfdr_long_slow, model)
      - at least 66
-     - 79.85
+     - 81.43
      - 
-     - 79.85
-     - 79.85
+     - 81.43
+     - 81.43
      - 
      - dB
    * - model SFDR, worst of the long records, fast corner (sfdr_long_fast, model)
      - at least 66
-     - 77.16
+     - 75.98
      - 
-     - 77.16
+     - 75.98
      - 
-     - 77.16
+     - 75.98
      - dB
 
 .. rows end
@@ -387,7 +396,9 @@ with zero DRC errors in the kit's deck and an LVS match in the same run.
      - 3117
      - ohm
 
-The model's own figures in the same run, beside the transistors' where the run has both:
+The model's own figures in the same run, beside the transistors'. The sfdr bench fits the model at
+each corner beside its transistor record and runs it on the same 64 samples, and the model bench
+runs the long records and the wake-up cases:
 
 .. list-table::
    :header-rows: 1
@@ -397,21 +408,21 @@ The model's own figures in the same run, beside the transistors' where the run h
      - Slow
      - Fast
    * - SFDR on the sfdr bench's 64-sample record, model
-     - 80.49 dB
-     - 79.96 dB
-     - 77.25 dB
+     - 81.69 dB
+     - 81.55 dB
+     - 76.08 dB
    * - SFDR on the same record, transistors with the core, op-amp and R2 extracted (sfdr bench)
      - 81.82 dB
      - 81.48 dB
      - 75.88 dB
    * - SFDR, 4096 samples at 490 kHz and 1.0 Vpp, model
-     - 80.37 dB
-     - 79.85 dB
-     - 77.16 dB
+     - 81.56 dB
+     - 81.43 dB
+     - 75.98 dB
    * - SFDR, 4096 samples at 10 kHz and 1.0 Vpp, model
-     - 90.98 dB
-     - 96.29 dB
-     - 82.38 dB
+     - 90.53 dB
+     - 97.03 dB
+     - 82.85 dB
    * - Wake-up, model
      - 1.894 us
      - 1.844 us
@@ -486,7 +497,9 @@ through 200 ohm, so the sampling instant is the same at every corner and the mac
 stay its own.
 The converter's sampling instant, 2 ns before the DAC switch opens, is where sfdr and wakeup read
 vout. The kick bench runs the buffer alone into the same DAC at 0.1 and 1.1 V and gives the time
-from the switch's closing until vout stays within 0.5 LSB of its value at the sampling instant.
+from the switch's closing until vout stays within 0.5 LSB of its settled value, which a second run
+at each level takes from one closing held for 4 us with the plate's resets off. The bench also
+prints how far vout still is from that value at the sampling instant (``kick_residual_uv``).
 
 .. list-table::
    :header-rows: 1
@@ -498,7 +511,11 @@ from the switch's closing until vout stays within 0.5 LSB of its value at the sa
    * - kick recovery, worst of both levels and both resets (row kick_ns, at most 250)
      - 135.6 ns
      - 142.4 ns
-     - 136.6 ns
+     - 136.5 ns
+   * - vout's distance from its settled value at the sampling instant, worst level
+     - 1.5 uV
+     - 1.7 uV
+     - 1.6 uV
    * - buffer slew, 20 to 80% of a 1 V step, worse direction (row buffer_slew, at least 10)
      - 11.9 V/us
      - 10.8 V/us
@@ -598,15 +615,19 @@ Test benches
 ------------
 
 The whole-circuit benches (sfdr, wakeup, pd and active) feed vin from a 50 ohm source and each
-supply through 0.5 ohm with an on-chip cap_cmim. sfdr, the model bench's transistor record, wakeup
-and active drive the converter's DAC from vout, as in Converter's sampling load above, while pd and
-the runs outside CI load vout with a plain 2 pF cap_cmim. The benches start from zero supplies in
-the order of the power-up rule, with vddd first, vdda 0.1 us later and pd high until both are up.
-The decks skip the operating point and set ``rshunt`` to 1e12 ohm, which adds less than 2 nA. clk
-comes from a 1 MHz sine squared by a kit buffer, except in wakeup, which uses a pulse source to
-place a clk fall within 0.2 ns of a clk_seq edge. The sfdr bench stops clk_seq once ready is high.
-The whole-circuit decks set ngspice's ``xtrtol`` to 7, because ngspice otherwise cuts trtol to 1 for
-the sequencer's XSPICE devices.
+supply through 0.5 ohm with an on-chip cap_cmim. sfdr, wakeup and active drive the converter's DAC
+from vout, as in Converter's sampling load above, while pd and the runs outside CI load vout with a
+plain 2 pF cap_cmim. The benches start from zero supplies in the order of the power-up rule, with
+vddd first, vdda 0.1 us later and pd high until both are up. The decks skip the operating point and
+set ``rshunt`` to 1e12 ohm, which adds less than 2 nA. clk comes from a 1 MHz sine squared by a kit
+buffer, and the sfdr bench stops clk_seq once ready is high. The wakeup bench uses a pulse source to
+place a clk fall within 0.2 ns of a clk_seq edge. It releases pd at the two phases that put the
+count's end just before and just after a clk fall, with the input at 0.1 V, at 1.1 V and on the 484
+kHz sine, six runs in all. Each run keeps clk_seq going until ready has risen, with one edge to
+spare, and stops 5 ns after its last read. The steady state comes from the held samples after the
+flagged one, one for a DC input and three for the sine, which fit its offset, gain and slope. The
+whole-circuit decks set ngspice's ``xtrtol`` to 7, because ngspice otherwise cuts trtol to 1 for the
+sequencer's XSPICE devices.
 
 The pedestal bench holds eleven DC levels from 0.1 to 1.1 V, one hold each, on the gate loop, core,
 R2, hold capacitor, clock generator and buffer. It prints the held error's bow after a straight-line
@@ -614,43 +635,6 @@ fit (``curvature_uv``) and the HD2 that its quadratic term gives for 1.0 Vpp (``
 pedestal_hd2). The loop bench prints each operating point before its AC runs and gives no figure
 unless it is the track or hold state meant. The buffer bench prints the phase margin by a Tian probe
 at 0.1, 0.6 and 1.1 V, and the slew rate of a 1 V step up and down into the 2 pF load.
-
-Model
------
-
-``model/grulla_sampler.sv`` is a real-number model of the macro for Icarus, with the macro's pins
-(vin and vout as reals) and the sequencer's own RTL inside it, so the same logic runs in the model
-and in ngspice. It has one process for each part of the signal path:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Part
-     - Equation
-   * - track
-     - vh follows vin through one pole, tau(vin) = (Ron(vin) + Rs)·(CH + Cp)
-   * - hold edge
-     - vh = vin − tau·dvin/dt + p(vin) + k(vin)·dvin/dt + q(vin)·(dvin/dt)²
-   * - in hold
-     - vh moves with vin through the switch's off-state coupling
-   * - buffer
-     - vout = vh + e0 + e1·vh + e2·vh² + e3·vh³, settled with one time constant
-   * - wake-up
-     - bias, op-amp and gate-line states settle from their enables, and the switch's overdrive
-       follows the gate line
-
-The ``model`` bench fits these terms at each corner from block simulations of the drawn blocks
-extracted. Ron comes from a DC sweep with the gate loop closed, p, k and q from held samples of six
-DC levels and of ramps of both slopes at 1.52 V/us through four levels, the buffer's terms from its
-DC transfer, and the settling of the gate line and the buffer from a run that steps the enables
-through their level shifters as the sequencer steps them. The bias and op-amp start (40 ns each),
-the hold node's own load and the switch's overdrive are design values. A term is kept only while its
-coefficient exceeds three standard errors. The fitted parameters stay in the run folder. The bench
-then runs the model on the sfdr bench's 64-sample record and on nine records of 4096 samples (10,
-250 and 490 kHz at 0.2, 0.5 and 1.0 Vpp), and prints the model's wake-up time. At typical it also
-runs the transistors' 64-sample record, started at once beside the characterisation, and prints the
-difference of the two SFDRs. The wake deck's held step at 1.1 V is -2.0 mV against -0.7 mV in the
-pedestal deck, and that difference has not been traced.
 
 Sequencer verification and flow
 -------------------------------

@@ -126,8 +126,8 @@ change that takes it, and the row or run planned to cover it.
        CPU minutes.
      - blocks CI on two cores
      - The macro's benches simulate Magic's netlist with the parallel fingers merged into one
-       device each, every capacitor and junction area kept. The wake-up cases stop after four
-       steady-state samples, and no bench starts more ngspice runs than one.
+       device each, every capacitor and junction area kept. Each wake-up case stops 5 ns after the
+       read of its last steady-state sample, and no bench starts more ngspice runs than one.
      - the user CPU time that ``.ci/run`` prints, given in the README.
    * - The op-amp's input pair has its bulk on its own source node (tail), so it cannot share the
        vdda well of the other pMOS.
@@ -145,8 +145,10 @@ change that takes it, and the row or run planned to cover it.
        one cycle is caught by it (a [[fault]] of the macro's configuration).
    * - The model bench would repeat the 25 CPU-minute transistor record after its characterisation.
      - costs margin
-     - The bench starts the transistor record at once, beside the characterisation and the model.
-     - ``model`` at typical (row model_agreement) and the user CPU time that ``.ci/run`` prints.
+     - The transistor record runs once a corner, in the ``sfdr`` bench, beside the model's
+       characterisation and fit.
+     - ``sfdr`` at every corner (rows model_agreement and model_error) and the user CPU time that
+       ``.ci/run`` prints.
    * - In the core's finger row each group of M1 fingers ends on vh beside M2, whose strips are vin
        and na, and breaking the diffusion leaves M2 the one finger with isolation on both sides.
      - costs margin
@@ -291,7 +293,10 @@ change that takes it, and the row or run planned to cover it.
      - costs margin
      - The kick bench measures toward the settled value of a long hold, and the model gains a term
        in the step from the previous sample, fitted on the record's own steps driven stiff into the
-       DAC.
+       DAC. The buffer alone leaves under 8 uV at the read, so the term keeps only its constant. The
+       96.5 uV follows vh's level rather than the step and is static from 200 ns on, a difference
+       between the buffer in the macro and alone that is not traced (Design failures, Real-number
+       model).
      - row kick_ns, measured toward the settled value of a long hold, and row model_error_db at
        every corner on the ``sfdr`` bench, which runs the model's fit beside its transistor record.
    * - The model's HD2 at vh is -80.64 dBc at 35 degrees against the transistors' -81.09 dBc at 51

@@ -110,7 +110,7 @@ Operating point failed with the clock generator in the circuit
    to NaN. Runs with single blocks removed showed the failure only with grulla_clkgen present, and
    the clock generator alone, or behind its level shifter, converged. The exact cause was not
    found. The whole-circuit decks now skip the operating point (``uic``) and ramp the supplies from
-   zero in the power-up order of the Ports rule, vddd first and vdda 0.1 us later, with pd high
+   zero in the power-up order of the datasheet's power-up rule, vddd first and vdda 0.1 us later, with pd high
    throughout, so every run also powers the macro up the way a chip will.
 
 Sequencer counting clk_seq edges twice
@@ -278,8 +278,29 @@ Model 2.4 dB below the transistors with the low-noise buffer
    With the new buffer the model read 79.47 dB against 81.83 dB on the transistors at typical (a
    CI run on 27cbf79). The pedestal and the model's characterisation decks held vh without the
    buffer, whose input pair now puts about 60 fF on it. Both decks now carry the buffer on vh
-   with its own load, and the model reads 80.49 dB against 81.82 dB. The 1.3 dB left has not been
-   traced.
+   with its own load, and the model reads 80.49 dB against 81.82 dB. The 1.3 dB left came from the
+   slope terms' fit on ramps, which the fit on sine segments below removed.
+
+Hold-edge fit on sines collapsed at slow
+   With p, k and q fitted on held samples of sine segments and DC levels, the model read 118.6 dB
+   at slow against 81.48 dB on the transistors. A DC level and a sine near its peak at the same
+   input differ by about 40 uV at slow, through the input's second derivative, which p, k and q
+   cannot express. Together with nearly collinear power terms this inflated the standard errors
+   until every nonlinear term fell below three of them and was dropped. The hold edge now has a
+   term r·d²vin/dt², the terms are Chebyshev polynomials of x/0.5 V, and q is fitted on
+   s² − ω²(A² − x²), which vanishes on the record's sine. The fit's residual is 4.9 to 7.8 uV rms,
+   and the model reads 0.13, 0.07 and 0.20 dB from the transistors at typical, slow and fast (the
+   CI run on 0fc9e66).
+
+No settling tail from the buffer alone
+   The step term d(Δ) was to carry the 96.5 uV peak to peak of vout − vh − b(vh) that the sfdr
+   record shows at typical at the converter's read. Driven stiff through 50 ohm with the record's
+   own steps into the switched DAC, the buffer alone leaves 0.8, 0.4 and 7.7 uV peak to peak at
+   typical, slow and fast, so no step term passes three standard errors and d(Δ) keeps only its
+   constant. The kick bench sees the same, 1.5 uV at the read against a 4 us hold. In the sfdr
+   record the residual is flat from 200 ns to the read and follows vh's level (a cubic in vh leaves
+   4.1 uV rms), so it is a static difference between the buffer in the macro and the buffer alone,
+   not a tail. Its cause has not been traced. The model meets its rows without it.
 
 Gate-line tail at the fast corner
    At 125 C the gate line's last millivolts settle with a time constant near 55 ns, so it was

@@ -27,7 +27,7 @@ feeds the power-down sequencer, the clock gate and the input side of the level s
 
 ## Results
 
-The figures come from a run of `.ci/run` on a clean clone of commit 36be05d on 2026-12-25, with an
+The figures come from a run of `.ci/run` on a clean clone of commit 0fc9e66 on 2026-12-25, with an
 empty HOME, at the typical, slow and fast corners of the datasheet's operating conditions. The
 op-amp, the core (replica, switch, dummy and their gate switches) and R2 are drawn by KLayout scripts
 and simulated from Magic's capacitance extraction in every bench of the macro. The bias cell, hold
@@ -48,17 +48,18 @@ with their conditions and curves.
 | Wake-up, pd release to a settled flagged sample | at most 2 us | 1.874 us | 1.863 us | 1.894 us |
 | vdda current in power-down, clocks running | at most 100 nA | | | 40.7 nA |
 | Active current, both supplies and the bias pin | at most 400 uA | 361.4 uA | | |
-| Model SFDR against the transistors, same 64-sample record | within 3 dB | 1.32 dB | | |
+| Model SFDR against the transistors, same 64-sample record | within 3 dB | 0.13 dB | | |
 | Sequencer bench around the model, failed checks (RTL in Icarus) | none | 0 | | |
 | Reset test, outputs unknown after pd (Icarus) | none | 0 | | |
 | Routing violations of the sequencer (OpenROAD flow) | none | 0 | | |
 | Worst setup or hold slack, slow Liberty corner, 5% derate | at least 0 ns | 0.371 ns | | |
 | Worst setup or hold slack, fast Liberty corner, 5% derate | at least 0 ns | 0.125 ns | | |
 | Pedestal's HD2 equivalent, 1.0 Vpp (the project's own row) | at least 72 dB | 91.0 dB | 96.5 dB | 83.9 dB |
-| Model SFDR, worst of nine 4096-sample records (the project's own rows, model) | at least 66 dB | 80.37 dB | 79.85 dB | 77.16 dB |
+| Model SFDR against the transistors, same record, every corner (own row, 0.5 dB aimed for) | at most 1 dB | 0.13 dB | 0.07 dB | 0.20 dB |
+| Model SFDR, worst of nine 4096-sample records (the project's own rows, model) | at least 66 dB | 81.56 dB | 81.43 dB | 75.98 dB |
 | Noise of the held sample, estimate from `.noise` (own row) | at most 150 uV rms | 118.6 uV | 100.9 uV | 143.8 uV |
 | Buffer slew into 2 pF, worse direction (own row) | at least 10 V/us | 11.9 V/us | 10.8 V/us | 12.9 V/us |
-| vout back within 0.5 LSB after the DAC's kick, worst case (own row) | at most 250 ns | 135.6 ns | 142.4 ns | 136.6 ns |
+| vout back within 0.5 LSB of its settled value after the DAC's kick, worst case (own row) | at most 250 ns | 135.6 ns | 142.4 ns | 136.5 ns |
 | Hold edge's shift per mV of vddd, worse input (own row) | at most 3 ps/mV | 0.20 | 0.55 | 0.06 |
 
 The logic and flow rows are single runs, printed in the typical column. The flow times the
@@ -71,7 +72,7 @@ met. The five planted faults were caught:
 | Fault | Patch | Caught by |
 |---|---|---|
 | R2's current source left at the symbol's default length | `tests/faults/bias_source_default_length.patch` | row ron_trimmed, 128% off 200 ohm |
-| the hold capacitor's width typed as 3.65 um (0.2 pF) | `tests/faults/hold_cap_width_decimal.patch` | row sfdr_long_fast of the model, 61.8 dB |
+| the hold capacitor's width typed as 3.65 um (0.2 pF) | `tests/faults/hold_cap_width_decimal.patch` | row sfdr_long_fast of the model, 61.58 dB |
 | the buffer's fold sinks drawn at the weak-inversion density of the earlier sheet | `tests/faults/buffer_sinks_weak_inversion.patch` | row noise_uv, 177.1 uV at fast |
 | a hold guard of one clk_seq cycle in the sequencer | `tests/faults/seq_short_hold_guard.patch` | row logic_bench, 6 failed checks |
 | a dummy strip of the core wired to vin | `tests/faults/core_dummy_on_vin.patch` | LVS of the core's own configuration |
@@ -80,9 +81,38 @@ The sign-off notes that the operating points of the ron_trim and loop benches co
 ngspice's transient fallback, and the loop bench prints and checks each of its points. The list of
 open items, `signoff/pending`, is empty.
 
-The run took 28 minutes on 8 cores and 148.8 minutes of user CPU time, as `.ci/run` printed
-(budget 150), which leaves little room for a 2-core machine. Each sfdr corner took about 17 minutes
-of one core (ngspice's own count), and the model bench's transistor record at typical as long again.
+The run took 27 minutes on 8 cores and 119.2 minutes of user CPU time, as `.ci/run` printed
+(budget 150). The transistor record runs once a corner, in the sfdr bench, and took 953, 964 and
+915 s at typical, slow and fast (ngspice's own count). Timed outside CI, the model's
+characterisation, which runs beside it and again in the model bench, takes about 4 CPU minutes a
+corner (on c854ffd), and the wakeup bench's six cases about 7 (the wakeup-timing runs in the runs
+log).
+
+## Model
+
+`model/grulla_sampler.sv` is a real-number model of the macro for Icarus, with the macro's pins (vin
+and vout as reals) and the sequencer's own RTL inside it, so the same logic runs in the model and in
+ngspice. Each part of the signal path is one process, and each term is fitted at every corner from
+block decks simulated through the sign-off's header and netlist, so with the drawn blocks extracted.
+A term is kept only while its coefficient exceeds three standard errors. x is vin − 0.6 V and Δ the
+step from the previous held sample.
+
+| Part | Equation | Fitted from |
+|---|---|---|
+| track | vh follows vin through one pole, tau(x) = (Ron(x) + Rs)·(CH + Cp) | `model_ron.sp`: DC sweep of vin from 0.1 to 1.1 V with the gate loop closed, Ron to x⁴ and the gate line to x |
+| hold edge | vh = vin − tau·dvin/dt + p(x) + k(x)·dvin/dt + q(x)·(dvin/dt)² + r·d²vin/dt² | `model_pedestal.sp`: held samples of six DC levels and of sines at 484.375 kHz (12 phases) and 234.375 kHz (8 phases), read 90 ns after the fall |
+| in hold | vh moves with vin through the off switch's coupling | `model_pedestal.sp`: the input's move between 90 and 490 ns into each hold |
+| buffer | vout = vh + e0 + e1·vh + e2·vh² + e3·vh³ + d(Δ), d(Δ) = d0 + d1·Δ + d2·Δ·\|Δ\| + d3·Δ³, settled with one time constant | `model_buffer.sp`: DC transfer into 2 pF. `model_settle.sp`: the record's own steps driven into the buffer and the switched DAC, read at the converter's sampling instant. `model_wake.sp`: the time constant |
+| wake-up | bias, op-amp and gate-line states settle from their enables, and the switch's overdrive follows the gate line | `model_wake.sp`: the enables stepped through their level shifters as the sequencer steps them. The bias and op-amp start (40 ns each) are design values |
+
+p, k, q and r are fitted together as Chebyshev polynomials of x/0.5 V, each of which is a single
+harmonic on the record's sine, and q on (dvin/dt)² − ω²(A² − x²), which vanishes on it. The hold
+node's own load, the switch's overdrive and the hold capacitor (2 pF at the corner's capacitor
+scale) are design values. The sfdr bench runs this characterisation beside its transistor record
+and prints the model's SFDR on the same 64 samples and the difference of the two (rows
+model_agreement and model_error). The model bench repeats the characterisation and runs the model
+alone on nine records of 4096 samples (10, 250 and 490 kHz at 0.2, 0.5 and 1.0 Vpp), the
+datasheet's sweeps and the wake-up cases.
 
 ## Running it
 
