@@ -2,7 +2,6 @@
 
 import math
 import os
-import re
 import subprocess
 import sys
 import time
@@ -12,6 +11,7 @@ import numpy as np
 # the bench writes nothing outside its run folder, bytecode included
 sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import bench_deck  # noqa: E402
 import model_fit  # noqa: E402
 import sfdr_fft  # noqa: E402
 import wakeup_settle  # noqa: E402
@@ -145,20 +145,6 @@ def steps_include():
     lines += [f"+ {instant:.6e} {value:.6f}" for instant, value in points]
     lines.append("+ )")
     return "\n".join(lines) + "\n", stop
-
-
-def fill_deck(template, root):
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    lines = template.replace("$ROOT", root).splitlines()
-    return f"{lines[0]}\n.include {header}\n.include {netlist}\n" + "\n".join(lines[1:]) + "\n"
-
-
-def set_stop(deck, stop):
-    deck, count = re.subn(r"^tran 0\.5n \S+ ", f"tran 0.5n {stop:.6g} ", deck, flags=re.M)
-    if count != 1:
-        raise BenchError("the deck's tran line is missing")
-    return deck
 
 
 def ngspice_count():
@@ -314,9 +300,9 @@ def characterise(root, folder, simulator):
 
     for name in CHARACTERISATION:
         with open(os.path.join(root, "benches", f"{name}.sp")) as handle:
-            deck = fill_deck(handle.read(), root)
+            deck = bench_deck.signoff_deck(handle.read(), root)
         if name in stops:
-            deck = set_stop(deck, stops[name])
+            deck = bench_deck.set_stop(deck, stops[name])
         wait(simulator.start(name, deck), name)
 
     params = fit_params(folder, cases)
@@ -442,7 +428,7 @@ def main(measure_with=measure):
         simulator.stop()
 
 
-ERRORS = (BenchError, model_fit.FitError, sfdr_fft.RecordError, KeyError)
+ERRORS = (BenchError, bench_deck.DeckError, model_fit.FitError, sfdr_fft.RecordError, KeyError)
 
 if __name__ == "__main__":
     try:

@@ -5,6 +5,7 @@ import sys
 
 sys.dont_write_bytecode = True
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import bench_deck  # noqa: E402
 import model_run  # noqa: E402
 import sfdr_fft  # noqa: E402
 
@@ -16,7 +17,7 @@ RECORDS = [("vout.txt", ""), ("vh.txt", "_vh"), ("dac.txt", "_dac")]
 
 def transistor_deck(root):
     with open(os.path.join(root, "benches", "sfdr.sp")) as handle:
-        return model_run.fill_deck(handle.read(), root)
+        return bench_deck.signoff_deck(handle.read(), root)
 
 
 def record_figures(folder):

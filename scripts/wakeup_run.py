@@ -8,6 +8,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import bench_deck  # noqa: E402
 import wakeup_settle  # noqa: E402
 
 CLK_SEQ = 62.5e-9
@@ -72,19 +73,15 @@ def case_line(release, offset, level, amplitude):
 
 
 def case_deck(template, root, name, line, stop):
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    lines = template.replace("$ROOT", root).splitlines()
-    lines[0] = f"{lines[0]} ({name})"
-    body = "\n".join(lines[1:])
-    body, count = re.subn(r"^\.param vin_dc = .*$", line, body, flags=re.M)
+    deck = bench_deck.signoff_deck(template, root, title=name)
+    deck, count = re.subn(r"^\.param vin_dc = .*$", line, deck, flags=re.M)
     if count != 1:
         raise SystemExit("wakeup_run: the deck's case line is missing")
-    body, count = re.subn(r"^tran 0\.5n \S+ ", f"tran 0.5n {stop:.6g} ", body, flags=re.M)
-    if count != 1:
-        raise SystemExit("wakeup_run: the deck's tran line is missing")
-    body = body.replace("wrdata wake.txt", f"wrdata wake_{name}.txt")
-    return f"{lines[0]}\n.include {header}\n.include {netlist}\n{body}\n"
+    try:
+        deck = bench_deck.set_stop(deck, stop)
+    except bench_deck.DeckError as error:
+        raise SystemExit(f"wakeup_run: {error}") from None
+    return deck.replace("wrdata wake.txt", f"wrdata wake_{name}.txt")
 
 
 def run(folder, name, deck):
