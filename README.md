@@ -82,7 +82,10 @@ ngspice's transient fallback, and the loop bench prints and checks each of its p
 open items, `signoff/pending`, is empty.
 
 The run took 27 minutes on 8 cores and 119.2 minutes of user CPU time, as `.ci/run` printed
-(budget 150). The transistor record runs once a corner, in the sfdr bench, and took 953, 964 and
+(budget 150). A second run of `.ci/run` on a clean clone of e74ca02, which only moves the decks'
+header handling of three bench scripts into one helper, gave the same figure in every row and every
+fault and printed 122.6 CPU minutes, so the CPU time moves by a few percent with the machine's
+load. The transistor record runs once a corner, in the sfdr bench, and took 953, 964 and
 915 s at typical, slow and fast (ngspice's own count). Timed outside CI, the model's
 characterisation, which runs beside it and again in the model bench, takes about 4 CPU minutes a
 corner (on c854ffd), and the wakeup bench's six cases about 7 (the wakeup-timing runs in the runs
