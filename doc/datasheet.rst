@@ -38,7 +38,8 @@ Pins
    * - vout
      - output
      - 0.1 to 1.1 V
-     - held sample into the SAR DAC
+     - held sample into the SAR DAC; undriven in power-down, when it can rise close to vdda, so the
+       converter's switches on vout must stand vdda
    * - ibias
      - input
      - near vss + 0.8 V
@@ -58,7 +59,7 @@ Pins
    * - trim[3:0]
      - input
      - vddd
-     - R2 tap code, static; code 8 at the typical corner
+     - R2 tap code, static; chosen for each part at the typical corner, code 8 on the nominal part
    * - ready
      - output
      - vddd
@@ -109,6 +110,10 @@ held by a fall of clk itself. ready rises after the first clk fall that comes mo
 cycle after that count, and the sample of that fall is the first valid one. A rise of pd drops ready
 and every enable at once.
 
+In power-down the buffer is off and vout is undriven: with the converter's DAC switch open it can
+rise close to vdda, so the converter's switches on vout must stand vdda, not only the 0.1 to 1.1 V
+of the held sample.
+
 Characteristics
 ---------------
 
@@ -123,7 +128,7 @@ shifters are schematics with estimated wire loads. Figures marked model come fro
 model, whose parameters the sfdr and model benches fit from block simulations at the same corner
 (Model in the README). The logic
 rows come from the sequencer's RTL in Icarus, and the flow rows from the kit's stock OpenROAD flow
-on the same RTL.
+on the same RTL. The ron_trim rows pick, in each run, the code nearest 200 ohm at 0.6 V input.
 
 .. rows begin (written by scripts/datasheet_table.py from the signoff run on commit 0fc9e66)
 

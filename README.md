@@ -42,7 +42,7 @@ with their conditions and curves.
 | Ron flatness, 0.1 to 1.1 V | within 5% | 0.29% | 0.33% | 0.30% |
 | Ron flatness, 10 mismatch samples, worst | within 5% | 0.37% | 0.45% | 0.35% |
 | Ron after trim, error from 200 ohm (code 8) | within 5% | 0.80% | | |
-| Ron after trim, 10 mismatch samples, worst | within 5% | 1.08% | | |
+| Ron after trim, 10 mismatch samples, each trimmed to its own code at 0.6 V, worst | within 5% | 1.08% | | |
 | Gate-loop phase margin, worst of track and hold at 0.1, 0.6 and 1.1 V | at least 55 degrees | 74.8 | 63.3 | 82.4 |
 | Buffer phase margin, worst of 0.1, 0.6 and 1.1 V | at least 55 degrees | 72.0 | 75.8 | 67.5 |
 | Wake-up, pd release to a settled flagged sample | at most 2 us | 1.874 us | 1.863 us | 1.894 us |
